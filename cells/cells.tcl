@@ -1,0 +1,15 @@
+# library sizing, um and A; every source is a whole number of unit fingers
+set sizing {
+    unit_source {w 1.2 l 1.0 current 5e-6}
+    diode {w 0.36 l 0.5 current 10e-6}
+    logic {l 0.5}
+    iref 10e-6
+    bias_mirror {w 0.66 l 2.5 nf 3}
+    bias_cap {w 1.2 l 3.2 nf 4}
+}
+
+# name, generator, parameters
+set cells {
+    csl_inv_1 {inv {current 10e-6 gv 5}}
+    csl_bias {bias {}}
+}

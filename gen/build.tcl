@@ -1,0 +1,114 @@
+# magic -dnull -noconsole -rcfile ... gen/build.tcl [CELL ...]
+# magic -dnull -noconsole -rcfile ... gen/build.tcl --name NAME --kind inv --current I --gv GV
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {spec template devices csl views} {
+    source [file join $root gen $file.tcl]
+}
+source [file join $root cells cells.tcl]
+
+# arguments after this script's name
+set args [lrange $argv [expr {[lsearch -glob $argv *build.tcl] + 1}] end]
+
+proc fail {message} {
+    puts stderr "build: $message"
+    exit 1
+}
+
+proc parse_current {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {[regexp {^([0-9.eE+-]+)([fpnum]?)A?$} $text -> number unit] && [string is double -strict $number]} {
+        if {$unit ne ""} {
+            set number [expr {$number * [dict get $scale $unit]}]
+        }
+        return $number
+    }
+    fail "I = $text is not a current (for example 15u)"
+}
+
+# what to build: listed cells, or one new cell from the command line
+set jobs {}
+if {[lindex $args 0] eq "--name"} {
+    set options [dict create --kind inv --gv ""]
+    foreach {key value} $args {
+        if {$key ni {--name --kind --current --gv}} {
+            fail "unknown option $key, the options are --name --kind --current --gv"
+        }
+        dict set options $key $value
+    }
+    foreach key {--name --current} {
+        if {![dict exists $options $key]} {
+            fail "$key is missing"
+        }
+    }
+    set kind [dict get $options --kind]
+    if {$kind ne "inv"} {
+        fail "--kind $kind is unknown, the kinds built from the command line are: inv"
+    }
+    set name [dict get $options --name]
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        fail "--name $name is not a cell name (lower case letters, digits and _)"
+    }
+    lappend jobs $name inv [dict create current [parse_current [dict get $options --current]] \
+        gv [dict get $options --gv]]
+} else {
+    if {[llength $args] == 0} {
+        set args [dict keys $cells]
+    }
+    foreach name $args {
+        if {![dict exists $cells $name]} {
+            fail "unknown cell $name, the cells are: [join [dict keys $cells] {, }]"
+        }
+        lassign [dict get $cells $name] kind parameters
+        lappend jobs $name $kind $parameters
+    }
+}
+
+spec::load [file join $root signoff sg13g2_csl.limits.toml]
+random seed 12345
+set out [file join $root build]
+
+foreach {name kind parameters} $jobs {
+    set draft ${name}_draft
+    cellname create $draft
+    load $draft
+    if {[catch {
+        switch $kind {
+            inv {
+                set result [csl::inv $name [dict get $parameters current] [dict get $parameters gv] $sizing]
+                set ports {A Y VBP VDD VSS}
+                set directions {I O I B B}
+            }
+            bias {
+                set result [csl::bias $name $sizing]
+                set ports {VBN VBP VDD VSS}
+                set directions {I O B B}
+            }
+            default {
+                error "unknown generator $kind"
+            }
+        }
+    } message]} {
+        if {[info exists ::env(BUILD_DEBUG)]} {puts $::errorInfo}
+        fail $message
+    }
+
+    # one flat cell, so that no generated device name is shared between libraries
+    # flatten -doproperty leaves an empty cell in this magic, so the properties are set again
+    load $draft
+    select top cell
+    expand
+    flatten $name
+    load $name
+    template::restore
+    cellname delete $draft
+
+    foreach folder {gds cdl lef verilog} {
+        file mkdir [file join $out $folder]
+    }
+    gds write [file join $out gds $name.gds]
+    views::cdl $name $ports $directions [file join $out cdl $name.cdl]
+    views::write_lef $name [file join $out lef $name.lef]
+    views::verilog $name $kind [file join $out verilog $name.v]
+    puts "built $name: [dict get $result sites] sites"
+}
+quit -noprompt

@@ -1,0 +1,62 @@
+namespace eval views {}
+
+proc views::si {value} {
+    return [format %gu $value]
+}
+
+# CDL from the devices the generator placed
+proc views::cdl {name ports directions path} {
+    set fd [open $path w]
+    puts $fd "* $name, written by gen/build.tcl"
+    puts $fd ".SUBCKT $name [join $ports]"
+    set info {}
+    foreach port $ports direction $directions {
+        lappend info "$port:$direction"
+    }
+    puts $fd "*.PININFO [join $info]"
+    foreach device $devices::placed {
+        dict with device {
+            set total [expr {$w * $nf}]
+            puts $fd [format "M%s %s %s %s %s %s m=1 w=%s l=%s ng=%d" $name \
+                [dict get $nets d] [dict get $nets g] [dict get $nets s] [dict get $nets b] \
+                $model [si $total] [si $l] $nf]
+        }
+    }
+    puts $fd ".ENDS"
+    close $fd
+}
+
+proc views::write_lef {name path} {
+    property LEFclass CORE
+    property LEFsite CoreSite
+    property LEFsymmetry "X Y"
+    # magic adds the extension itself
+    lef write [file rootname $path] -toplayer
+}
+
+# functional model; the bias pins carry no logic
+proc views::verilog {name kind path} {
+    set fd [open $path w]
+    puts $fd "// $name, written by gen/build.tcl"
+    puts $fd "`timescale 1ns / 1ps"
+    switch $kind {
+        inv {
+            puts $fd "module $name (Y, A, VBP);"
+            puts $fd "    output Y;"
+            puts $fd "    input A;"
+            puts $fd "    input VBP;"
+            puts $fd ""
+            puts $fd "    not (Y, A);"
+        }
+        bias {
+            puts $fd "module $name (VBP, VBN);"
+            puts $fd "    output VBP;"
+            puts $fd "    input VBN;"
+        }
+        default {
+            error "views: no Verilog model for kind $kind"
+        }
+    }
+    puts $fd "endmodule"
+    close $fd
+}
