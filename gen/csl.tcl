@@ -77,7 +77,7 @@ proc csl::channel {} {
     set nmos_max [expr {$npad_m1_0 - [r m1_space] + 0.07 - $nmos_y0}]
 
     return [dict create nmos_y0 $nmos_y0 pmos_y0 $pmos_y0 \
-        nmos_max [snap [expr {floor($nmos_max / 0.005) * 0.005}]] \
+        nmos_max [expr {floor($nmos_max / 0.01 + 1e-9) * 0.01}] \
         pmos_max [snap [expr {$pmos_top - $pmos_y0}]] \
         pbar [list $pbar0 $pbar1] \
         bias_pad [list $bias_pad0 $bias_pad1] bias_cut $bias_cut0 bias_mid $bias_mid \
@@ -235,10 +235,11 @@ proc csl::rail_pins {sites} {
     pin VSS m1 ground inout 0 $y0 $width $y1
 }
 
+# the kit's generator centres each finger on the 5 nm grid, so widths are whole 10 nm
 proc csl::fingers {width limit} {
     set count [expr {int(ceil($width / $limit - 1e-9))}]
     if {$count < 1} {set count 1}
-    set each [snap [expr {$width / $count}]]
+    set each [expr {round($width / $count / 0.01) * 0.01}]
     return [list $count $each]
 }
 
@@ -354,7 +355,7 @@ proc csl::bias {name sizing} {
     set diode_fingers [expr {int(round([dict get $sizing iref] / [dict get $unit current]))}]
 
     set nmax [dict get $channel nmos_max]
-    if {[dict get $mirror w] > $nmax} {
+    if {max([dict get $mirror w], [dict get $mirror w_out]) > $nmax} {
         error "csl::bias $name: mirror finger of [dict get $mirror w] um is taller than the NMOS row allows ($nmax um)"
     }
 
@@ -379,7 +380,7 @@ proc csl::bias {name sizing} {
     set xbn [devices::place XBN sg13_lv_nmos $edge $nmos_y0 [dict get $mirror w] [dict get $mirror l] \
         [dict get $mirror nf] {d VBN g VBN s VSS b VSS}]
     set xbm [devices::place XBM sg13_lv_nmos [expr {$edge + $width_n + [r activ_space]}] $nmos_y0 \
-        [dict get $mirror w] [dict get $mirror l] [dict get $mirror nf] {d VBP g VBN s VSS b VSS}]
+        [dict get $mirror w_out] [dict get $mirror l] [dict get $mirror nf] {d VBP g VBN s VSS b VSS}]
     set xbc [devices::place XBC sg13_lv_pmos $edge $pmos_y0 [dict get $cap w] [dict get $cap l] \
         [dict get $cap nf] {d VDD g VBP s VDD b VDD}]
     set xbp [devices::place XBP sg13_lv_pmos $diode_x $pmos_y0 [dict get $unit w] [dict get $unit l] \
