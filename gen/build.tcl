@@ -1,13 +1,6 @@
-# magic -dnull -noconsole -rcfile ... gen/build.tcl [CELL ...]
-# magic -dnull -noconsole -rcfile ... gen/build.tcl --name NAME --kind inv --current I --gv GV
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gen/build.tcl [--out DIR] [CELL ...]
+# ... gen/build.tcl [--out DIR] --name NAME --kind inv --current I --gv GV
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {spec template devices csl views} {
-    source [file join $root gen $file.tcl]
-}
-source [file join $root cells cells.tcl]
-
-# arguments after this script's name
-set args [lrange $argv [expr {[lsearch -glob $argv *build.tcl] + 1}] end]
 
 proc fail {message} {
     puts stderr "build: $message"
@@ -25,32 +18,33 @@ proc parse_current {text} {
     fail "I = $text is not a current (for example 15u)"
 }
 
-# what to build: listed cells, or one new cell from the command line
-set jobs {}
-if {[lindex $args 0] eq "--name"} {
-    set options [dict create --kind inv --gv ""]
-    foreach {key value} $args {
-        if {$key ni {--name --kind --current --gv}} {
-            fail "unknown option $key, the options are --name --kind --current --gv"
+# listed cells, or one new cell from the command line
+proc jobs {args cells} {
+    set jobs {}
+    if {[lindex $args 0] eq "--name"} {
+        set options [dict create --kind inv --gv ""]
+        foreach {key value} $args {
+            if {$key ni {--name --kind --current --gv}} {
+                fail "unknown option $key, the options are --out --name --kind --current --gv"
+            }
+            dict set options $key $value
         }
-        dict set options $key $value
-    }
-    foreach key {--name --current} {
-        if {![dict exists $options $key]} {
-            fail "$key is missing"
+        foreach key {--name --current --gv} {
+            if {![dict exists $options $key] || [dict get $options $key] eq ""} {
+                fail "$key is missing"
+            }
         }
+        set kind [dict get $options --kind]
+        if {$kind ne "inv"} {
+            fail "--kind $kind is unknown, the kinds built from the command line are: inv"
+        }
+        set name [dict get $options --name]
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+            fail "--name $name is not a cell name (lower case letters, digits and _)"
+        }
+        return [list $name inv [dict create current [parse_current [dict get $options --current]] \
+            gv [dict get $options --gv]]]
     }
-    set kind [dict get $options --kind]
-    if {$kind ne "inv"} {
-        fail "--kind $kind is unknown, the kinds built from the command line are: inv"
-    }
-    set name [dict get $options --name]
-    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
-        fail "--name $name is not a cell name (lower case letters, digits and _)"
-    }
-    lappend jobs $name inv [dict create current [parse_current [dict get $options --current]] \
-        gv [dict get $options --gv]]
-} else {
     if {[llength $args] == 0} {
         set args [dict keys $cells]
     }
@@ -61,38 +55,31 @@ if {[lindex $args 0] eq "--name"} {
         lassign [dict get $cells $name] kind parameters
         lappend jobs $name $kind $parameters
     }
+    return $jobs
 }
 
-spec::load [file join $root signoff sg13g2_csl.limits.toml]
-random seed 12345
-set out [file join $root build]
-
-foreach {name kind parameters} $jobs {
+# draw one cell into a flat cell of its own name
+proc draw {name kind parameters sizing} {
     set draft ${name}_draft
     cellname create $draft
     load $draft
-    if {[catch {
-        switch $kind {
-            inv {
-                set result [csl::inv $name [dict get $parameters current] [dict get $parameters gv] $sizing]
-                set ports {A Y VBP VDD VSS}
-                set directions {I O I B B}
-            }
-            bias {
-                set result [csl::bias $name $sizing]
-                set ports {VBN VBP VDD VSS}
-                set directions {I O B B}
-            }
-            default {
-                error "unknown generator $kind"
-            }
+    switch $kind {
+        inv {
+            set result [csl::inv $name [dict get $parameters current] [dict get $parameters gv] $sizing]
+            dict set result ports {A Y VBP VDD VSS}
+            dict set result directions {I O I B B}
         }
-    } message]} {
-        if {[info exists ::env(BUILD_DEBUG)]} {puts $::errorInfo}
-        fail $message
+        bias {
+            set result [csl::bias $name $sizing]
+            dict set result ports {VBN VBP VDD VSS}
+            dict set result directions {I O B B}
+        }
+        default {
+            error "unknown generator $kind"
+        }
     }
 
-    # one flat cell, so that no generated device name is shared between libraries
+    # one flat cell, so that no generated device name is shared between libraries;
     # flatten -doproperty leaves an empty cell in this magic, so the properties are set again
     load $draft
     select top cell
@@ -101,14 +88,50 @@ foreach {name kind parameters} $jobs {
     load $name
     template::restore
     cellname delete $draft
+    return $result
+}
 
+proc write_views {name kind result out} {
     foreach folder {gds cdl lef verilog} {
         file mkdir [file join $out $folder]
     }
     gds write [file join $out gds $name.gds]
-    views::cdl $name $ports $directions [file join $out cdl $name.cdl]
+    views::cdl $name [dict get $result ports] [dict get $result directions] [file join $out cdl $name.cdl]
     views::write_lef $name [file join $out lef $name.lef]
     views::verilog $name $kind [file join $out verilog $name.v]
-    puts "built $name: [dict get $result sites] sites"
+}
+
+# a Tcl error would leave magic at its prompt and exiting 0, so every error ends here
+if {[catch {
+    foreach file {spec template devices csl views} {
+        source [file join $root gen $file.tcl]
+    }
+    source [file join $root cells cells.tcl]
+
+    set args [lrange $argv [expr {[lsearch -glob $argv *build.tcl] + 1}] end]
+    set out [file join $root build]
+    if {[lindex $args 0] eq "--out"} {
+        set out [file normalize [lindex $args 1]]
+        set args [lrange $args 2 end]
+    }
+    set jobs [jobs $args $cells]
+    spec::load [file join $root signoff sg13g2_csl.limits.toml]
+    random seed 12345
+
+    # every cell is drawn before any file is written
+    set drawn {}
+    foreach {name kind parameters} $jobs {
+        lappend drawn $name $kind [draw $name $kind $parameters $sizing]
+    }
+    foreach {name kind result} $drawn {
+        load $name
+        write_views $name $kind $result $out
+        puts "built $name: [dict get $result sites] sites"
+    }
+} message]} {
+    if {[info exists env(BUILD_DEBUG)]} {
+        puts stderr $errorInfo
+    }
+    fail $message
 }
 quit -noprompt

@@ -255,32 +255,30 @@ proc csl::check_sites {sites what} {
     }
 }
 
-# CSL inverter: source MP on VBP, diode MD and logic device ML on the output
-proc csl::inv {name current gv sizing} {
-    variable pins
-    set pins {}
-    devices::reset
-    set channel [channel]
+proc csl::microamps {current} {
+    return "[format %g [expr {$current * 1e6}]] uA"
+}
 
+# finger counts and widths of an inverter; checks Gv and I
+proc csl::inv_plan {name current gv sizing} {
+    set channel [channel]
     set unit [dict get $sizing unit_source]
     set diode [dict get $sizing diode]
     set logic [dict get $sizing logic]
     set unit_current [dict get $unit current]
 
-    # parameters
     if {![string is double -strict $gv] || $gv < 1} {
         error "csl::inv $name: GV = $gv is out of range, Gv must be a number of at least 1"
     }
     if {![string is double -strict $current] || $current <= 0} {
-        error "csl::inv $name: I = $current is out of range, I must be a positive current in A"
+        error "csl::inv $name: I = $current is out of range, I must be a positive current"
     }
     set units [expr {$current / $unit_current}]
     if {abs($units - round($units)) > 1e-6 || round($units) < 1} {
-        error "csl::inv $name: I = $current is out of range, I must be a whole number of unit sources of [format %g $unit_current] A"
+        error "csl::inv $name: I = [microamps $current] is out of range, I must be a whole number of unit sources of [microamps $unit_current]"
     }
     set units [expr {int(round($units))}]
 
-    # sizes
     set nmax [dict get $channel nmos_max]
     set pmax [dict get $channel pmos_max]
     if {[dict get $unit w] > $pmax} {
@@ -291,15 +289,41 @@ proc csl::inv {name current gv sizing} {
     set width_d [expr {$nf_d * $w_d}]
     lassign [fingers [expr {$gv * $width_d * [dict get $logic l] / [dict get $diode l]}] $nmax] nf_l w_l
 
-    # placement along x
-    set edge [r edge]
     set width_p [devices::width $units [dict get $unit l]]
     set width_md [devices::width $nf_d [dict get $diode l]]
     set width_ml [devices::width $nf_l [dict get $logic l]]
-    set nmos_span [expr {$width_md + [r activ_space] + $width_ml}]
-    set span [tcl::mathfunc::max $width_p $nmos_span]
-    set sites [sites [expr {$span + 2 * $edge}]]
-    check_sites $sites "csl::inv $name with I = $current ($units unit sources)"
+    set span [tcl::mathfunc::max $width_p [expr {$width_md + [r activ_space] + $width_ml}]]
+    set sites [sites [expr {$span + 2 * [r edge]}]]
+    return [dict create units $units nf_d $nf_d w_d $w_d nf_l $nf_l w_l $w_l \
+        width_md $width_md sites $sites]
+}
+
+# CSL inverter: source MP on VBP, diode MD and logic device ML on the output
+proc csl::inv {name current gv sizing} {
+    variable pins
+    set pins {}
+    devices::reset
+    set channel [channel]
+    set unit [dict get $sizing unit_source]
+    set diode [dict get $sizing diode]
+    set logic [dict get $sizing logic]
+
+    set plan [inv_plan $name $current $gv $sizing]
+    dict with plan {}
+    set limit [spec::get max_sites]
+    if {$sites > $limit} {
+        set unit_current [dict get $unit current]
+        set largest 0
+        for {set count 1} {$count < $units} {incr count} {
+            if {[dict get [inv_plan $name [expr {$count * $unit_current}] $gv $sizing] sites] > $limit} break
+            set largest $count
+        }
+        if {$largest == 0} {
+            error "csl::inv $name: GV = $gv is out of range, at I = [microamps $current] it needs $sites sites, past the limit of $limit sites"
+        }
+        error "csl::inv $name: I = [microamps $current] is out of range, it needs $sites sites, past the limit of $limit; at Gv = $gv, I must be [microamps $unit_current] to [microamps [expr {$largest * $unit_current}]]"
+    }
+    set edge [r edge]
 
     template::draw $sites
 
