@@ -1,0 +1,37 @@
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CONFIG = signoff/sg13g2_csl.toml
+LOGS = build/logs
+
+.PHONY: all cells cell views test tests signoff clean
+
+all: cells
+
+# every cell of cells/cells.tcl into build/
+cells:
+	@mkdir -p $(LOGS)
+	@$(MAGIC) gen/build.tcl < /dev/null > $(LOGS)/cells.log 2>&1 || { grep -a '^build:' $(LOGS)/cells.log || tail -20 $(LOGS)/cells.log; exit 1; }
+	@grep -a '^built' $(LOGS)/cells.log
+
+# one new inverter drive into build/cell: make cell NAME=csl_inv_x I=15u GV=3
+cell:
+	@test -n "$(NAME)" -a -n "$(I)" -a -n "$(GV)" || { echo "usage: make cell NAME=csl_inv_x I=15u GV=3"; exit 2; }
+	@mkdir -p $(LOGS)
+	@$(MAGIC) gen/build.tcl --out build/cell --name $(NAME) --kind inv --current $(I) --gv $(GV) < /dev/null > $(LOGS)/$(NAME).log 2>&1 || { grep -a '^build:' $(LOGS)/$(NAME).log || tail -20 $(LOGS)/$(NAME).log; exit 1; }
+	@grep -a '^built' $(LOGS)/$(NAME).log
+
+# copy the rebuilt views over the committed ones
+views: cells
+	cp build/lef/*.lef lef/
+	cp build/verilog/*.v verilog/
+
+tests:
+	tclsh tests/all.tcl
+
+signoff: cells
+	signoff run $(CONFIG)
+
+test: tests
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

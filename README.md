@@ -1,0 +1,38 @@
+# sg13g2_csl
+
+sg13g2_csl is a library of low-noise logic cells for the IHP SG13G2 process. A current-steering logic (CSL) gate draws a constant current from its supply, so the supply current spike of a transition is set by parasitic capacitance and not by the load. The cells sit in the 3.78 um rows of sg13g2_stdcell, abut its cells and are placed and routed with them, so that a charge ADC can share a die and a supply with its control logic.
+
+Every cell is drawn by Tcl procedures in Magic from the kit's device generators, with a hand-written schematic beside it for LVS. The library is judged by `signoff`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every cell of cells/cells.tcl into build/: GDS, CDL, LEF and Verilog |
+| `make test` | runs the tcltest suite (tests/all.tcl), builds the cells and runs `signoff run signoff/sg13g2_csl.toml` |
+
+Other targets: `make cell NAME=csl_inv_x I=15u GV=3` draws a new inverter drive into build/, `make views` copies the rebuilt LEF and Verilog over the committed ones, and `make signoff` runs the sign-off alone.
+
+## Cells
+
+| cell | function | pins | bias current | size |
+|---|---|---|---|---|
+| csl_inv_1 | Y = !A | A, Y, VBP | 10 uA | 10 sites, 18.14 um2 |
+| csl_bias | reference mirror, IREF into VBN | VBN, VBP | mirrors IREF | 39 sites, 70.76 um2 |
+
+The sizes are those of the sign-off run recorded in doc/runtime.md. Every cell has VDD and VSS rails on Metal1. The bias pins VBP and VBN are Metal2 pins on vertical tracks at 0.24 um and 0.72 um from the cell's left edge. One csl_bias serves at most 16 units of 10 uA. The cells still pending, and every figure not yet met, are listed in signoff/pending.
+
+## Tools
+
+| tool | use |
+|---|---|
+| IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2 | devices, rules, models and the standard cells that set the template |
+| Magic | draws the cells (gen/build.tcl) |
+| Netgen | compares the generated and the hand-written netlists in the tests |
+| ngspice | benches |
+| KLayout, with its Python module in $PYTHON_EXE | reads the template from the kit (tools/read_template.py) |
+| Tcl 8.6 with tcllib and tcltest | generator support and the test suite |
+| python3 (3.11 or newer) | reads the specification through tomllib |
+| `signoff` | the project's sign-off |
+
+`signoff run signoff/sg13g2_csl.toml` judges the library: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the specification table, the routed block, the rebuilt views and the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
