@@ -78,6 +78,7 @@ proc draw {name kind parameters sizing} {
             error "unknown generator $kind"
         }
     }
+    dict set result devices $devices::placed
 
     # one flat cell, so that no generated device name is shared between libraries;
     # flatten -doproperty leaves an empty cell in this magic, so the properties are set again
@@ -96,7 +97,8 @@ proc write_views {name kind result out} {
         file mkdir [file join $out $folder]
     }
     gds write [file join $out gds $name.gds]
-    views::cdl $name [dict get $result ports] [dict get $result directions] [file join $out cdl $name.cdl]
+    views::cdl $name [dict get $result ports] [dict get $result directions] [dict get $result devices] \
+        [file join $out cdl $name.cdl]
     views::write_lef $name [file join $out lef $name.lef]
     views::verilog $name $kind [file join $out verilog $name.v]
 }

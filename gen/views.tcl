@@ -5,7 +5,7 @@ proc views::si {value} {
 }
 
 # CDL from the devices the generator placed
-proc views::cdl {name ports directions path} {
+proc views::cdl {name ports directions devices path} {
     set fd [open $path w]
     puts $fd "* $name, written by gen/build.tcl"
     puts $fd ".SUBCKT $name [join $ports]"
@@ -14,7 +14,7 @@ proc views::cdl {name ports directions path} {
         lappend info "$port:$direction"
     }
     puts $fd "*.PININFO [join $info]"
-    foreach device $devices::placed {
+    foreach device $devices {
         dict with device {
             set total [expr {$w * $nf}]
             puts $fd [format "M%s %s %s %s %s %s m=1 w=%s l=%s ng=%d" $name \

@@ -1,0 +1,78 @@
+# shared by the test files
+set test_root [file dirname [file dirname [file normalize [info script]]]]
+
+proc need-env {name} {
+    global env
+    if {![info exists env($name)]} {
+        error "$name is not set"
+    }
+    return $env($name)
+}
+
+# run gen/build.tcl in magic into a fresh folder of the temporary directory;
+# gives the exit status, the last line of stderr and the files written
+proc build-cells {folder args} {
+    global test_root
+    set rcfile [file join [need-env PDK_ROOT] ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set out [file join [tcltest::temporaryDirectory] $folder]
+    set errors $out.err
+    file delete -force $out
+    set status 0
+    if {[catch {exec magic -dnull -noconsole -rcfile $rcfile [file join $test_root gen build.tcl] \
+            --out $out {*}$args < /dev/null 2> $errors} output options]} {
+        lassign [dict get $options -errorcode] kind pid status
+        if {$kind ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+    }
+    set fd [open $errors]
+    set text [string trim [read $fd]]
+    close $fd
+    file delete $errors
+    set written {}
+    foreach path [glob -nocomplain -directory $out */*] {
+        lappend written [file tail $path]
+    }
+    return [list $status [lindex [split $text \n] end] [lsort $written]]
+}
+
+# netgen on two netlists of one cell: match, property errors or mismatch
+proc compare-netlists {first second cell} {
+    foreach path [list $first $second] {
+        if {![file readable $path]} {
+            error "compare-netlists: $path: file not found"
+        }
+    }
+    set setup [file join [need-env PDK_ROOT] ihp-sg13g2 libs.tech netgen ihp-sg13g2_setup.tcl]
+    set report [file join [tcltest::temporaryDirectory] $cell.netgen]
+    file delete $report
+    exec netgen -batch lvs [list $first $cell] [list $second $cell] $setup $report < /dev/null > $report.log 2>@1
+    if {![file exists $report]} {
+        error "compare-netlists: netgen wrote no report for $cell"
+    }
+    set fd [open $report]
+    set text [read $fd]
+    close $fd
+    file delete $report $report.log
+    if {![regexp -line {^Final result: (.*)$} $text -> final]} {
+        error "compare-netlists: netgen's report for $cell has no final result"
+    }
+    if {[regexp -line {^Netlists match uniquely with property errors\.$} $text]} {
+        return "property errors"
+    }
+    if {$final eq "Circuits match uniquely." && [regexp -line {^Netlists match uniquely\.$} $text]} {
+        return match
+    }
+    return mismatch
+}
+
+# a copy of a file with one edit, which must take effect
+proc edited-copy {path name pattern replacement} {
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    if {[regsub -line $pattern $text $replacement text] != 1} {
+        error "edited-copy: $pattern not found in $path"
+    }
+    return [tcltest::makeFile $text $name]
+}

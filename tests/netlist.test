@@ -1,0 +1,41 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set netlist_built [file join [temporaryDirectory] netlist]
+lassign [build-cells netlist csl_inv_1 csl_bias] netlist_status netlist_error
+if {$netlist_status != 0} {
+    error "netlist.test: the generator failed: $netlist_error"
+}
+set netlist_inv [file join $test_root cells csl_inv_1.cdl]
+
+test netlist-inv {the generated csl_inv_1 matches cells/csl_inv_1.cdl} -body {
+    compare-netlists [file join $netlist_built cdl csl_inv_1.cdl] $netlist_inv csl_inv_1
+} -result match
+
+test netlist-bias {the generated csl_bias matches cells/csl_bias.cdl} -body {
+    compare-netlists [file join $netlist_built cdl csl_bias.cdl] [file join $test_root cells csl_bias.cdl] csl_bias
+} -result match
+
+test netlist-width {a logic device 2% wider in the schematic is caught} -setup {
+    set wider [edited-copy $netlist_inv wider.cdl {w=1.8u} {w=1.84u}]
+} -body {
+    compare-netlists [file join $netlist_built cdl csl_inv_1.cdl] $wider csl_inv_1
+} -cleanup {
+    removeFile wider.cdl
+} -result {property errors}
+
+test netlist-wiring {a diode whose gate sits on A in the schematic is caught} -setup {
+    set rewired [edited-copy $netlist_inv rewired.cdl {^MD Y Y } {MD Y A }]
+} -body {
+    compare-netlists [file join $netlist_built cdl csl_inv_1.cdl] $rewired csl_inv_1
+} -cleanup {
+    removeFile rewired.cdl
+} -result mismatch
+
+test netlist-missing {a missing schematic fails with its name} -body {
+    compare-netlists [file join $netlist_built cdl csl_inv_1.cdl] [file join $test_root cells nothere.cdl] csl_inv_1
+} -returnCodes error -match glob -result {compare-netlists: *nothere.cdl: file not found}
+
+file delete -force $netlist_built
+cleanupTests
