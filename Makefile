@@ -25,13 +25,14 @@ views: cells
 	cp build/verilog/*.v verilog/
 
 tests:
-	tclsh tests/all.tcl
+	@start=$$(date +%s); tclsh tests/all.tcl; echo "make: tests took $$(( $$(date +%s) - start )) s"
 
 signoff: cells
-	signoff run $(CONFIG)
+	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; echo "make: signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
 test: tests
-	$(MAKE) signoff
+	@start=$$(date +%s); $(MAKE) --no-print-directory cells; echo "make: cell build took $$(( $$(date +%s) - start )) s"
+	@$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build
