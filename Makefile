@@ -2,7 +2,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 CONFIG = signoff/sg13g2_csl.toml
 LOGS = build/logs
 
-.PHONY: all cells cell views test tests signoff clean
+.PHONY: all cells cell drives views test tests signoff clean
 
 all: cells
 
@@ -19,6 +19,16 @@ cell:
 	@$(MAGIC) gen/build.tcl --out build/cell --name $(NAME) --kind inv --current $(I) --gv $(GV) < /dev/null > $(LOGS)/$(NAME).log 2>&1 || { grep -a '^build:' $(LOGS)/$(NAME).log || tail -20 $(LOGS)/$(NAME).log; exit 1; }
 	@grep -a '^built' $(LOGS)/$(NAME).log
 
+# the generator's largest drive and a 4 I0 drive, through drc, lvs and lef
+drives:
+	@mkdir -p $(LOGS)
+	@for drive in 40 100; do \
+	    $(MAGIC) gen/build.tcl --out build/drives --name csl_inv_i$$drive --kind inv --current $${drive}u --gv 5 \
+	        < /dev/null > $(LOGS)/drives.log 2>&1 || { grep -a '^build:' $(LOGS)/drives.log || tail -20 $(LOGS)/drives.log; exit 1; }; \
+	    grep -a '^built' $(LOGS)/drives.log; \
+	done
+	signoff run signoff/sg13g2_csl_drives.toml --only drc,lvs,lef
+
 # copy the rebuilt views over the committed ones
 views: cells
 	cp build/lef/*.lef lef/
@@ -32,6 +42,7 @@ signoff: cells
 
 test: tests
 	@start=$$(date +%s); $(MAKE) --no-print-directory cells; echo "make: cell build took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory drives; echo "make: drives took $$(( $$(date +%s) - start )) s"
 	@$(MAKE) --no-print-directory signoff
 
 clean:
