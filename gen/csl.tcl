@@ -255,6 +255,14 @@ proc csl::check_sites {sites what} {
     }
 }
 
+# a new cell: no pins, no devices; gives the channel plan
+proc csl::begin {} {
+    variable pins
+    set pins {}
+    devices::reset
+    return [channel]
+}
+
 proc csl::microamps {current} {
     return "[format %g [expr {$current * 1e6}]] uA"
 }
@@ -300,10 +308,7 @@ proc csl::inv_plan {name current gv sizing} {
 
 # CSL inverter: source MP on VBP, diode MD and logic device ML on the output
 proc csl::inv {name current gv sizing} {
-    variable pins
-    set pins {}
-    devices::reset
-    set channel [channel]
+    set channel [begin]
     set unit [dict get $sizing unit_source]
     set diode [dict get $sizing diode]
     set logic [dict get $sizing logic]
@@ -368,10 +373,7 @@ proc csl::inv {name current gv sizing} {
 # reference mirror: IREF into the NMOS diode on VBN, mirrored into the PMOS diode on VBP,
 # with a MOS capacitor from VBP to VDD
 proc csl::bias {name sizing} {
-    variable pins
-    set pins {}
-    devices::reset
-    set channel [channel]
+    set channel [begin]
 
     set unit [dict get $sizing unit_source]
     set mirror [dict get $sizing bias_mirror]

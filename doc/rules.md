@@ -1,0 +1,46 @@
+# Usage rules
+
+These rules hold for every block that uses the library. The parts that enforce them are listed
+with each rule. Where such a part is not built yet, its row stands in signoff/pending.
+
+## Signal levels
+
+Every signal pin has a level type. A net may connect a driver to a receiver only where the pair is
+in the table below. tools/check_domains.tcl reads the routed netlist, takes each pin's type from
+the table of cells, and fails on every other pair.
+
+| driver | CMOS receiver | CSL receiver (CSL gates, csl2cmos) | FSCL receiver |
+|---|---|---|---|
+| CMOS (kit cells, csl2cmos Y) | allowed | allowed | no |
+| CSL (CSL gate outputs) | no | allowed | allowed |
+| FSCL (FSCL outputs) | no | no | allowed |
+
+| cell | input type | output type |
+|---|---|---|
+| kit cells | CMOS | CMOS |
+| csl_inv_1, csl_inv_2, csl_inv_4, csl_nand2_1, csl_nand3_1, csl_nor2_1 | CSL | CSL |
+| csl2cmos_1 | CSL | CMOS |
+| fscl_buf_1, fscl_and2_1 | FSCL | FSCL |
+
+An FSCL low level is about 0.45 V, where a CSL input needs at most 0.15 V, so an FSCL output must
+never drive a CSL gate or csl2cmos. The way back from FSCL to CMOS is fscl2cmos, which is planned
+after the first release.
+
+## Bias
+
+| rule | enforced by |
+|---|---|
+| one csl_bias serves at most 16 units of I0 (10 uA); csl2cmos_1 counts by its measured kick weight, not as one unit | tools/check_domains.tcl |
+| VBP and VBN connect only bias pins | tools/check_domains.tcl |
+| VBP and VBN are never buffered, resized or moved by the flow | dont_touch in block/ |
+| VBP and VBN are routed with a grounded shield or a wide spacing from CMOS nets, never at minimum spacing beside a clock | block/ routing rules, judged by the routed_bias_kick row on the extracted block |
+| the kick on VBP stays within 20 mV for 16 switching units, for inverters, converters and mixed groups | rows bias_kick, bias_kick_conv, bias_kick_mixed |
+
+## Supply current
+
+The logic exists to draw a near-constant supply current. Every cell with a current source keeps
+that source conducting I0 in both states of its inputs: for csl2cmos_1, the first stage has a
+second path that carries I0 while A is low. The settled current may change by at most 5% between
+states (rows supply_step and conv_supply_step), and the current of a group of 16 switching
+together, averaged over each 1 ns window from 1 ns to 10 ns after the edge, by at most 5% (row
+group_supply).
