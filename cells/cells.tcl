@@ -7,7 +7,7 @@ set sizing {
     logic {l 0.5}
     iref 10e-6
     bias_mirror {w 0.66 w_out 0.67 l 2.5 nf 3}
-    bias_cap {w 1.2 l 3.2 nf 4}
+    bias_cap {w 1.2 l 0.5 nf 16}
 }
 
 # name, generator, parameters
