@@ -57,7 +57,8 @@ First review
      - major
      - A group bench of 16 csl_inv_1 on one csl_bias against 16 sg13g2_inv_1, with a gated kick
        row of plus or minus 20 mV and a reported charge ratio, and a rule of one csl_bias for at
-       most 16 units of I0, checked in the block. csl_bias carries a 15.4 um2 MOS capacitor on VBP.
+       most 16 units of I0, checked in the block. csl_bias carries a MOS capacitor on VBP of 16
+       fingers of 1.2 um by 0.5 um, with short gates so that it answers a fast edge.
      - Rows ``bias_kick`` and ``group_charge`` are written. The group bench and
        tools/check_domains.tcl are not built yet (pending). The schematic study under C2 gives
        the first numbers.
@@ -96,3 +97,83 @@ First review
      - Each expression is checked at one point against an ngspice DC sweep, and the datasheet
        states the form that holds.
      - Not built yet: size/table1.tcl and its test come with the fitted sizing.
+
+Second review
+-------------
+
+The cases below came from reading the plan and the specification. Each was first shown with the
+shortest simulation that could show it: schematic ngspice runs of csl_inv_1, csl_bias and a
+sketched csl2cmos first stage, with an ideal 10 uA IREF, at tt (1.2 V, 27 C) and ss (1.08 V,
+125 C). That study used an earlier sizing of the sources (MP 4 um by 1.5 um in four fingers, the
+bias mirror 2.7 um by 3 um, no capacitor or capacitors of 100, 300 and 634 fF), so its numbers
+show the size of each effect, not the figures of the drawn cells. The figures of the drawn cells
+come from the benches on the extracted netlists, as each bench is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The domain check passes an FSCL output that drives a CSL gate or csl2cmos, which cannot read
+       an FSCL low level of about 0.45 V. Neither pin belongs to a kit cell, and DRC and LVS pass.
+     - major
+     - Every signal pin has a level type (CMOS, CSL, FSCL), and tools/check_domains.tcl fails every
+       driver and receiver pair that is not on the allowed list of doc/rules.md.
+     - Not built yet: tools/check_domains.tcl is pending, with its two failing cases (FSCL to CSL,
+       FSCL to csl2cmos) as pending rows ``library:domains:fscl_to_csl`` and
+       ``library:domains:fscl_to_csl2cmos``.
+   * - C2
+     - No binding row limits the supply current while a group switches. In the study, 16
+       csl_inv_1 switching together moved the supply current, averaged over the first 1 ns
+       window after the edge, by +16.6 uA and -16.2 uA on 162 uA at tt without a capacitor
+       (about 10%), and by 10 uA with 634 fF. The bias_kick row passed at tt (-16.8 mV and
+       +15.2 mV) and the settled step was 1.8%. The integrated charge of the recovery, about
+       235 fC at tt, does not shrink with the capacitor, which lowers the kick but lengthens the
+       recovery.
+     - major
+     - A binding row group_supply (plus or minus 5% for the current of 16 gates averaged over each
+       1 ns window from 1 ns to 10 ns after an edge, both directions). spike_ratio is binding at a
+       minimum of 10. The circuit fix (a lower VBP impedance, or fewer units for each csl_bias) is
+       open: no capacitor of the study meets the row.
+     - Rows group_supply and spike_ratio are in the specification. The group bench
+       (benches/group.sp) measures group_supply, bias_kick and group_charge on the extracted cells;
+       the noise bench for spike_ratio is pending.
+   * - C3
+     - The first stage of csl2cmos as planned switches its bias current off with the data. In the
+       study its current was 10.3 uA with A high and 0.001 uA with A low at tt, a step of 100%,
+       and no row covered it.
+     - major
+     - The first stage keeps I0 flowing in both states: the source feeds a PMOS pair that steers
+       I0 into the output node or into a dummy branch, with a weak keeper on the output node. In
+       the study this stage changed its supply current by at most 0.54% over -40 to 150 C at tt
+       and ss. The rule is in doc/rules.md, and a row conv_supply_step (plus or minus 5%) applies
+       the step limit to csl2cmos_1.
+     - Not built yet: csl2cmos_1 is pending (``library:cell:csl2cmos_1``), and so is its row
+       (``conv_supply_step``).
+   * - C4
+     - A csl2cmos counts as one bias unit, but its source leaves saturation when its output rises.
+       In the study 16 such first stages kicked VBP by -122 mV and +93 mV at tt without a
+       capacitor (-73 mV and +61 mV with 634 fF), against -17 mV and +15 mV for 16 csl_inv_1. A
+       mixed group of 8 and 8 gave -71 mV and +58 mV.
+     - major
+     - Rows bias_kick_conv (16 csl2cmos_1) and bias_kick_mixed (8 and 8), each plus or minus 20 mV.
+       The steered first stage of C3 keeps its source saturated: in the study 16 of them kicked
+       VBP by +13.5 mV and +8.6 mV at tt without a capacitor. check_domains counts a converter by
+       its measured kick weight.
+     - Not built yet: both rows are pending with csl2cmos_1.
+   * - C5
+     - VBP is routed like any signal, beside full-swing CMOS nets. In the study 10 fF from a clock
+       edge of 1.2 V in 50 ps onto VBP kicked it by 15 mV with 16 gates on the bias, by 51 mV with
+       4 gates and by 131 mV with 1 gate (tt, no capacitor). The bias_kick row has no block wiring,
+       and the routed check runs only DRC and LVS.
+     - major
+     - VBP and VBN are routed with a shield or a wide spacing (doc/rules.md), and a row
+       routed_bias_kick (plus or minus 20 mV) judges the bias nets of the extracted block with
+       the CMOS nets beside them switching.
+     - Not built yet: the routed block and its bias bench are pending (``routed``,
+       ``routed_bias_kick``, ``library:domains:bias_routing``).

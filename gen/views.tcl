@@ -32,6 +32,13 @@ proc views::write_lef {name path} {
     property LEFsymmetry "X Y"
     # magic adds the extension itself
     lef write [file rootname $path] -toplayer
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    set fd [open $path w]
+    puts $fd "# $name, written by gen/build.tcl through magic's lef write"
+    puts -nonewline $fd $text
+    close $fd
 }
 
 # functional model; the bias pins carry no logic
