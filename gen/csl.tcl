@@ -2,7 +2,7 @@ namespace eval csl {
     variable pins {}
     # kit rules used by the channel between the NMOS and PMOS rows, um
     variable rule [dict create \
-        poly_to_activ 0.07 cont_poly_to_activ 0.14 cont 0.16 cont_poly_enclosure 0.07 \
+        poly_to_activ 0.07 cont 0.16 cont_poly_enclosure 0.07 \
         m1_space 0.18 activ_space 0.21 via1 0.19 via1_m1_end 0.05 via1_m1_side 0.01 \
         poly_bar 0.18 edge 0.20 m2_width 0.20]
 }
@@ -52,7 +52,6 @@ proc csl::channel {} {
     set nmos_y0 [lindex [spec::get nmos_activ_y] 0]
     set pmos_y0 [lindex [spec::get pmos_activ_y] 0]
     set pmos_top [lindex [spec::get pmos_activ_y] 1]
-    set half_via [expr {[r via1] / 2.0}]
 
     # pmos gate bar, then the bias contact that hangs below it
     set pbar1 [expr {$pmos_y0 - [r poly_to_activ]}]
@@ -86,7 +85,7 @@ proc csl::channel {} {
         nbar [list $npad0 $nbar1]]
 }
 
-# poly contact with its pad and a metal1 cover; wide gives the m1 an end cap
+# poly contact with its pad; the metal1 cover is 2 m1_half wide
 proc csl::poly_contact {xc y0 m1_half} {
     set cut [r cont]
     set enclosure [r cont_poly_enclosure]
