@@ -57,11 +57,13 @@ First review
      - major
      - A group bench of 16 csl_inv_1 on one csl_bias against 16 sg13g2_inv_1, with a gated kick
        row of plus or minus 20 mV and a reported charge ratio, and a rule of one csl_bias for at
-       most 16 units of I0, checked in the block. csl_bias carries a MOS capacitor on VBP of 16
-       fingers of 1.2 um by 0.5 um, with short gates so that it answers a fast edge.
-     - Rows ``bias_kick`` and ``group_charge`` are written. The group bench and
-       tools/check_domains.tcl are not built yet (pending). The schematic study under C2 gives
-       the first numbers.
+       most 16 units of I0, checked in the block. csl_bias carries a MOS capacitor on VBP of 19
+       fingers of 1.2 um by 1 um, which makes it 63 sites wide: with the 16 fingers of 1.2 um by
+       0.5 um drawn first, the kick reached -22.0 mV at ss.
+     - benches/group.sp on the extracted cells (signoff run): bias_kick is met, from -14.1 mV to
+       +12.6 mV at tt and from -16.7 mV to +14.6 mV at ss over the four temperatures.
+       tests/group.test checks the bench's figures against stand-in cells of known response.
+       tools/check_domains.tcl, which enforces the 16-unit rule, is not built yet (pending).
    * - R5
      - Yosys removes the FSCL branch of the routed block, whose outputs reach no port.
      - major
@@ -140,9 +142,12 @@ come from the benches on the extracted netlists, as each bench is built.
        1 ns window from 1 ns to 10 ns after an edge, both directions). spike_ratio is binding at a
        minimum of 10. The circuit fix (a lower VBP impedance, or fewer units for each csl_bias) is
        open: no capacitor of the study meets the row.
-     - Rows group_supply and spike_ratio are in the specification. The group bench
-       (benches/group.sp) measures group_supply, bias_kick and group_charge on the extracted cells;
-       the noise bench for spike_ratio is pending.
+     - Rows group_supply and spike_ratio are in the specification. benches/group.sp measures
+       group_supply on the extracted cells (signoff run): it is missed, from 6.5% to 8.7% at tt and
+       from 7.2% to 10.3% at ss, and stands in signoff/pending. The group charge over 50 ns is
+       about that of 16 sg13g2_inv_1 (ratio 1.0 to 1.1 on the edge that charges the CMOS
+       outputs, at tt), so the recovery of VBP, not the edge itself, dominates. The noise bench
+       for spike_ratio is pending.
    * - C3
      - The first stage of csl2cmos as planned switches its bias current off with the data. In the
        study its current was 10.3 uA with A high and 0.001 uA with A low at tt, a step of 100%,

@@ -18,7 +18,7 @@ Other targets: `make cell NAME=csl_inv_x I=15u GV=3` draws a new inverter drive 
 | cell | function | pins | bias current | size |
 |---|---|---|---|---|
 | csl_inv_1 | Y = !A | A, Y, VBP | 10 uA | 10 sites, 18.14 um2 |
-| csl_bias | reference mirror, IREF into VBN | VBN, VBP | mirrors IREF | 39 sites, 70.76 um2 |
+| csl_bias | reference mirror, IREF into VBN | VBN, VBP | mirrors IREF | 63 sites, 114.31 um2 |
 
 The sizes are those of the sign-off run recorded in doc/runtime.md. Every cell has VDD and VSS rails on Metal1. The bias pins VBP and VBN are Metal2 pins on vertical tracks at 0.24 um and 0.72 um from the cell's left edge. One csl_bias serves at most 16 units of 10 uA. The cells still pending, and every figure not yet met, are listed in signoff/pending.
 
