@@ -35,14 +35,14 @@ views: cells
 	cp build/verilog/*.v verilog/
 
 tests:
-	@start=$$(date +%s); tclsh tests/all.tcl; echo "make: tests took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); status=0; tclsh tests/all.tcl || status=$$?; echo "make: tests took $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: cells
 	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; echo "make: signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
 test: tests
-	@start=$$(date +%s); $(MAKE) --no-print-directory cells; echo "make: cell build took $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory drives; echo "make: drives took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory cells || exit 1; echo "make: cell build took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory drives || exit 1; echo "make: drives took $$(( $$(date +%s) - start )) s"
 	@$(MAKE) --no-print-directory signoff
 
 clean:

@@ -5,10 +5,10 @@ proc views::si {value} {
 }
 
 # CDL from the devices the generator placed
-proc views::cdl {name ports directions devices path} {
+proc views::cdl {cell ports directions devices path} {
     set fd [open $path w]
-    puts $fd "* $name, written by gen/build.tcl"
-    puts $fd ".SUBCKT $name [join $ports]"
+    puts $fd "* $cell, written by gen/build.tcl"
+    puts $fd ".SUBCKT $cell [join $ports]"
     set info {}
     foreach port $ports direction $directions {
         lappend info "$port:$direction"
