@@ -3,7 +3,6 @@ namespace eval devices {
     # the kit's generator draws S/D contact columns 0.16 wide, 0.11 from each gate
     variable column_space 0.38
     variable end_space 0.34
-    variable cut 0.16
     variable cut_inset 0.07
 }
 
@@ -39,6 +38,8 @@ proc devices::width {nf l} {
 # nets is a dict of d g s b, and even contact columns are the source
 proc devices::place {name model x y w l nf nets} {
     variable placed
+    # the generator's instance box starts at its own NWell, 0.31 um around pmos Activ,
+    # and at the poly end caps, 0.18 um past nmos Activ
     switch $model {
         sg13_lv_pmos {set origin [list [expr {$x - 0.31}] [expr {$y - 0.31}]]}
         sg13_lv_nmos {set origin [list $x [expr {$y - 0.18}]]}
