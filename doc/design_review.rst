@@ -103,8 +103,9 @@ First review
 Second review
 -------------
 
-The cases below came from reading the plan and the specification. Each was first shown with the
-shortest simulation that could show it: schematic ngspice runs of csl_inv_1, csl_bias and a
+The cases below came from reading the plan and the specification. C1 concerns a check that is not
+written yet, so no simulation bears on it. C2 to C5 were first shown with the shortest simulation
+that could show each: schematic ngspice runs of csl_inv_1, csl_bias and a
 sketched csl2cmos first stage, with an ideal 10 uA IREF, at tt (1.2 V, 27 C) and ss (1.08 V,
 125 C). That study used an earlier sizing of the sources (MP 4 um by 1.5 um in four fingers, the
 bias mirror 2.7 um by 3 um, no capacitor or capacitors of 100, 300 and 634 fF), so its numbers
