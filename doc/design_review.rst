@@ -109,8 +109,9 @@ that could show each: schematic ngspice runs of csl_inv_1, csl_bias and a
 sketched csl2cmos first stage, with an ideal 10 uA IREF, at tt (1.2 V, 27 C) and ss (1.08 V,
 125 C). That study used an earlier sizing of the sources (MP 4 um by 1.5 um in four fingers, the
 bias mirror 2.7 um by 3 um, no capacitor or capacitors of 100, 300 and 634 fF), so its numbers
-show the size of each effect, not the figures of the drawn cells. The figures of the drawn cells
-come from the benches on the extracted netlists, as each bench is built.
+show the size of each effect, not the figures of the drawn cells. The study's decks are not kept
+in the repository. The figures of the drawn cells come from the benches on the extracted netlists,
+as each bench is built.
 
 .. list-table::
    :header-rows: 1
