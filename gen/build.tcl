@@ -66,13 +66,9 @@ proc draw {name kind parameters sizing} {
     switch $kind {
         inv {
             set result [csl::inv $name [dict get $parameters current] [dict get $parameters gv] $sizing]
-            dict set result ports {A Y VBP VDD VSS}
-            dict set result directions {I O I B B}
         }
         bias {
             set result [csl::bias $name $sizing]
-            dict set result ports {VBN VBP VDD VSS}
-            dict set result directions {I O B B}
         }
         default {
             error "unknown generator $kind"

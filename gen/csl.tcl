@@ -25,26 +25,29 @@ proc csl::pin {name layer use direction x0 y0 x1 y1} {
     lappend pins [list $name $layer $use $direction $x0 $y0 $x1 $y1]
 }
 
-# label every pin as a port, in the order given
+# label every pin as a port, in the order given; gives the ports and their CDL directions
 proc csl::ports {order} {
     variable pins
     set index 0
+    set directions {}
     foreach name $order {
-        set found 0
+        set found ""
         foreach pin $pins {
             lassign $pin pin_name layer use direction x0 y0 x1 y1
             if {$pin_name ne $name} continue
-            set found 1
             template::box_um $x0 $y0 $x1 $y1
             label $name c $layer
             port make [incr index]
             port use $use
             port class $direction
+            set found [dict get {input I output O inout B} $direction]
         }
-        if {!$found} {
+        if {$found eq ""} {
             error "csl: no pin $name drawn"
         }
+        lappend directions $found
     }
+    return [dict create ports $order directions $directions]
 }
 
 # y positions of the channel between the rows, from the template
@@ -365,8 +368,8 @@ proc csl::inv {name current gv sizing} {
     pin Y m1 signal output {*}$strap
 
     rail_pins $sites
-    ports {A Y VBP VDD VSS}
-    return [dict create sites $sites units $units nf_d $nf_d w_d $w_d nf_l $nf_l w_l $w_l]
+    set result [ports {A Y VBP VDD VSS}]
+    return [dict merge $result [dict create sites $sites units $units nf_d $nf_d w_d $w_d nf_l $nf_l w_l $w_l]]
 }
 
 # reference mirror: IREF into the NMOS diode on VBN, mirrored into the PMOS diode on VBP,
@@ -447,6 +450,6 @@ proc csl::bias {name sizing} {
     bias_pin VBN input $vbn_x $channel 0 [dict get $channel bias_mid]
 
     rail_pins $sites
-    ports {VBN VBP VDD VSS}
-    return [dict create sites $sites diode_fingers $diode_fingers]
+    set result [ports {VBN VBP VDD VSS}]
+    return [dict merge $result [dict create sites $sites diode_fingers $diode_fingers]]
 }
