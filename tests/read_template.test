@@ -1,5 +1,6 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set template_root [file dirname [file dirname [file normalize [info script]]]]
 set template_spec [file join $template_root signoff sg13g2_csl.limits.toml]
@@ -23,18 +24,6 @@ proc template-run {args} {
     return [list 0 $output]
 }
 
-# copy of the spec with one edit, which must take effect
-proc template-spec {name pattern replacement} {
-    global template_spec
-    set fd [open $template_spec]
-    set text [read $fd]
-    close $fd
-    if {[regsub -line $pattern $text $replacement text] != 1} {
-        error "$pattern not found in $template_spec"
-    }
-    return [makeFile $text $name]
-}
-
 proc template-kit {} {
     global env
     if {![info exists env(PDK_ROOT)]} {
@@ -54,7 +43,7 @@ test template-kit-matches {the kit layout agrees with the committed spec} -setup
 } -result {0 {template matches} 1}
 
 test template-past-tolerance {a value just past the tolerance is named} -setup {
-    set spec [template-spec past.toml {^nmos_activ_y = .*$} {nmos_activ_y = [0.48, 1.4411]}]
+    set spec [edited-copy $template_spec past.toml {^nmos_activ_y = .*$} {nmos_activ_y = [0.48, 1.4411]}]
 } -body {
     lassign [template-run --spec $spec] status output
     list $status [regexp -line {^mismatch: nmos_activ_y is \[0.48, 1.44\] in the kit and \[0.48, 1.4411\]} $output]
@@ -63,7 +52,7 @@ test template-past-tolerance {a value just past the tolerance is named} -setup {
 } -result {1 1}
 
 test template-inside-tolerance {a value just inside the tolerance passes} -setup {
-    set spec [template-spec inside.toml {^nmos_activ_y = .*$} {nmos_activ_y = [0.48, 1.4409]}]
+    set spec [edited-copy $template_spec inside.toml {^nmos_activ_y = .*$} {nmos_activ_y = [0.48, 1.4409]}]
 } -body {
     lassign [template-run --spec $spec] status output
     list $status [lindex [split $output \n] end]
@@ -72,7 +61,7 @@ test template-inside-tolerance {a value just inside the tolerance passes} -setup
 } -result {0 {template matches}}
 
 test template-missing-key {a spec without one of the keys fails} -setup {
-    set spec [template-spec lacking.toml {^rail_contact_pitch = .*\n} {}]
+    set spec [edited-copy $template_spec lacking.toml {^rail_contact_pitch = .*\n} {}]
 } -body {
     lassign [template-run --spec $spec] status output
     list $status [lindex [split $output \n] end]
