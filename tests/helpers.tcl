@@ -117,3 +117,42 @@ proc rounded {values} {
     }
     return $result
 }
+
+# run a deck with the kit's models and the given netlists included after its title line;
+# gives the values printed as "name = number", as a dict
+proc kit-values {deck netlists} {
+    foreach path [concat [list $deck] $netlists] {
+        if {![file readable $path]} {
+            error "kit-values: $path: file not found"
+        }
+    }
+    set folder [file join [tcltest::temporaryDirectory] kit_run]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join [need-env PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set fd [open $deck]
+    set lines [split [read $fd] \n]
+    close $fd
+    set fd [open [file join $folder deck.sp] w]
+    puts $fd [lindex $lines 0]
+    foreach path $netlists {
+        puts $fd ".include [file normalize $path]"
+    }
+    puts $fd [join [lrange $lines 1 end] \n]
+    close $fd
+    set here [pwd]
+    cd $folder
+    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b -D num_threads=1 deck.sp < /dev/null 2>@1} output]
+    cd $here
+    file delete -force $folder
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            dict set values $name $value
+        }
+    }
+    if {$status != 0 || [regexp -line {^Error|error:} $output] || [dict size $values] == 0} {
+        error "kit-values: $deck did not run: [lindex [split [string trim $output] \n] end]"
+    }
+    return $values
+}
