@@ -2,7 +2,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 CONFIG = signoff/sg13g2_csl.toml
 LOGS = build/logs
 
-.PHONY: all cells cell drives views test tests signoff clean
+.PHONY: all cells cell extract fits fresh-fits drives views test tests suite signoff run-signoff clean
 
 all: cells
 
@@ -12,18 +12,31 @@ cells:
 	@$(MAGIC) gen/build.tcl < /dev/null > $(LOGS)/cells.log 2>&1 || { grep -a '^build:' $(LOGS)/cells.log || tail -20 $(LOGS)/cells.log; exit 1; }
 	@grep -a '^built' $(LOGS)/cells.log
 
-# one new inverter drive into build/cell: make cell NAME=csl_inv_x I=15u GV=3
+# one new inverter drive into build/cell: make cell NAME=csl_inv_x I=15u GV=3 [VOH=0.6]
 cell:
-	@test -n "$(NAME)" -a -n "$(I)" -a -n "$(GV)" || { echo "usage: make cell NAME=csl_inv_x I=15u GV=3"; exit 2; }
+	@test -n "$(NAME)" -a -n "$(I)" -a -n "$(GV)" || { echo "usage: make cell NAME=csl_inv_x I=15u GV=3 [VOH=0.6]"; exit 2; }
 	@mkdir -p $(LOGS)
-	@$(MAGIC) gen/build.tcl --out build/cell --name $(NAME) --kind inv --current $(I) --gv $(GV) < /dev/null > $(LOGS)/$(NAME).log 2>&1 || { grep -a '^build:' $(LOGS)/$(NAME).log || tail -20 $(LOGS)/$(NAME).log; exit 1; }
+	@$(MAGIC) gen/build.tcl --out build/cell --name $(NAME) --kind inv --current $(I) --gv $(GV) $(if $(VOH),--voh $(VOH)) \
+	    < /dev/null > $(LOGS)/$(NAME).log 2>&1 || { grep -a '^build:' $(LOGS)/$(NAME).log || tail -20 $(LOGS)/$(NAME).log; exit 1; }
 	@grep -a '^built' $(LOGS)/$(NAME).log
 
-# the generator's largest drive and a 4 I0 drive, through drc, lvs and lef
+# the netlists that benches and tests simulate, from signoff's extraction
+extract: cells
+	@signoff extract $(CONFIG) $$(tclsh tools/cell_names.tcl) > $(LOGS)/extract.log 2>&1 || { tail -20 $(LOGS)/extract.log; exit 1; }
+	@grep -c '^wrote' $(LOGS)/extract.log | sed 's/$$/ cells extracted/'
+
+# fits of sg13_lv_nmos into build/fits, then over the committed ones
+fresh-fits:
+	@tclsh size/fit.tcl --out build/fits
+
+fits: fresh-fits
+	cp build/fits/*.tcl size/fits/
+
+# the generator's largest drive and a 4 I0 drive at the library's Gv and VOH, through drc, lvs and lef
 drives:
 	@mkdir -p $(LOGS)
-	@for drive in 40 100; do \
-	    $(MAGIC) gen/build.tcl --out build/drives --name csl_inv_i$$drive --kind inv --current $${drive}u --gv 5 \
+	@for drive in 40 90; do \
+	    $(MAGIC) gen/build.tcl --out build/drives --name csl_inv_i$$drive --kind inv --current $${drive}u --gv 5.9 \
 	        < /dev/null > $(LOGS)/drives.log 2>&1 || { grep -a '^build:' $(LOGS)/drives.log || tail -20 $(LOGS)/drives.log; exit 1; }; \
 	    grep -a '^built' $(LOGS)/drives.log; \
 	done
@@ -34,16 +47,22 @@ views: cells
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 
-tests:
+tests: extract suite
+
+suite:
 	@start=$$(date +%s); status=0; tclsh tests/all.tcl || status=$$?; echo "make: tests took $$(( $$(date +%s) - start )) s"; exit $$status
 
-signoff: cells
+signoff: cells fresh-fits run-signoff
+
+run-signoff:
 	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; echo "make: signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
-test: tests
-	@start=$$(date +%s); $(MAKE) --no-print-directory cells || exit 1; echo "make: cell build took $$(( $$(date +%s) - start )) s"
+test:
+	@start=$$(date +%s); $(MAKE) --no-print-directory extract || exit 1; echo "make: cell build and extraction took $$(( $$(date +%s) - start )) s"
+	@$(MAKE) --no-print-directory suite
+	@start=$$(date +%s); $(MAKE) --no-print-directory fresh-fits || exit 1; echo "make: fits took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory drives || exit 1; echo "make: drives took $$(( $$(date +%s) - start )) s"
-	@$(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory run-signoff
 
 clean:
 	rm -rf build

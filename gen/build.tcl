@@ -1,5 +1,5 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gen/build.tcl [--out DIR] [CELL ...]
-# ... gen/build.tcl [--out DIR] --name NAME --kind inv --current I --gv GV
+# ... gen/build.tcl [--out DIR] --name NAME --kind inv --current I --gv GV [--voh VOH]
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 proc fail {message} {
@@ -19,17 +19,17 @@ proc parse_current {text} {
 }
 
 # listed cells, or one new cell from the command line
-proc jobs {args cells} {
+proc jobs {args cells sizing} {
     set jobs {}
     if {[lindex $args 0] eq "--name"} {
-        set options [dict create --kind inv --gv ""]
+        set options [dict create --kind inv --gv "" --voh [dict get $sizing voh]]
         foreach {key value} $args {
-            if {$key ni {--name --kind --current --gv}} {
-                fail "unknown option $key, the options are --out --name --kind --current --gv"
+            if {$key ni {--name --kind --current --gv --voh}} {
+                fail "unknown option $key, the options are --out --name --kind --current --gv --voh"
             }
             dict set options $key $value
         }
-        foreach key {--name --current --gv} {
+        foreach key {--name --current --gv --voh} {
             if {![dict exists $options $key] || [dict get $options $key] eq ""} {
                 fail "$key is missing"
             }
@@ -43,7 +43,7 @@ proc jobs {args cells} {
             fail "--name $name is not a cell name (lower case letters, digits and _)"
         }
         return [list $name inv [dict create current [parse_current [dict get $options --current]] \
-            gv [dict get $options --gv]]]
+            gv [dict get $options --gv] voh [dict get $options --voh]]]
     }
     if {[llength $args] == 0} {
         set args [dict keys $cells]
@@ -65,7 +65,8 @@ proc draw {name kind parameters sizing} {
     load $draft
     switch $kind {
         inv {
-            set result [csl::inv $name [dict get $parameters current] [dict get $parameters gv] $sizing]
+            set result [csl::inv $name [dict get $parameters current] [dict get $parameters gv] \
+                [dict get $parameters voh] $sizing]
         }
         bias {
             set result [csl::bias $name $sizing]
@@ -104,6 +105,7 @@ if {[catch {
     foreach file {spec template devices csl views} {
         source [file join $root gen $file.tcl]
     }
+    source [file join $root size table1.tcl]
     source [file join $root cells cells.tcl]
 
     set args [lrange $argv [expr {[lsearch -glob $argv *build.tcl] + 1}] end]
@@ -112,8 +114,10 @@ if {[catch {
         set out [file normalize [lindex $args 1]]
         set args [lrange $args 2 end]
     }
-    set jobs [jobs $args $cells]
+    set jobs [jobs $args $cells $sizing]
     spec::load [file join $root signoff sg13g2_csl.limits.toml]
+    dict set sizing fit [table1::fit [file join $root size fits] \
+        [dict get $sizing design corner] [dict get $sizing design temp]]
     random seed 12345
 
     # every cell is drawn before any file is written

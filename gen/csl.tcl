@@ -269,12 +269,13 @@ proc csl::microamps {current} {
     return "[format %g [expr {$current * 1e6}]] uA"
 }
 
-# finger counts and widths of an inverter; checks Gv and I
-proc csl::inv_plan {name current gv sizing} {
+# finger counts and widths of an inverter, sized through Table I from I, Gv and the target VOH
+proc csl::inv_plan {name current gv voh sizing} {
     set channel [channel]
     set unit [dict get $sizing unit_source]
     set diode [dict get $sizing diode]
     set logic [dict get $sizing logic]
+    set fit [dict get $sizing fit]
     set unit_current [dict get $unit current]
 
     if {![string is double -strict $gv] || $gv < 1} {
@@ -289,13 +290,29 @@ proc csl::inv_plan {name current gv sizing} {
     }
     set units [expr {int(round($units))}]
 
+    # the diode's W from the target VOH at the design corner
+    set vt [dict get $fit vt]
+    set where "Vt ([format %.3f $vt] V at [dict get $sizing design corner], [dict get $sizing design temp] C)"
+    if {![string is double -strict $voh] || $voh <= $vt} {
+        error "csl::inv $name: VOH = $voh is out of range, VOH must be a voltage above $where"
+    }
+    if {abs([dict get $fit l] * 1e6 - [dict get $diode l]) > 1e-6} {
+        error "csl::inv $name: the fit is for L = [dict get $fit l] m, the diode is drawn at L = [dict get $diode l] um"
+    }
+    set beta_d [dict get [table1::size $current $voh $gv $fit] beta_d]
+    set ratio_d [expr {$beta_d / [dict get $fit kp]}]
+
     set nmax [dict get $channel nmos_max]
     set pmax [dict get $channel pmos_max]
     if {[dict get $unit w] > $pmax} {
         error "csl::inv $name: the unit source finger of [dict get $unit w] um is taller than the PMOS row ($pmax um)"
     }
-    set scale [expr {$current / [dict get $diode current]}]
-    lassign [fingers [expr {[dict get $diode w] * $scale}] $nmax] nf_d w_d
+    set least [dict get $sizing min_width]
+    lassign [fingers [expr {$ratio_d * [dict get $diode l]}] $nmax] nf_d w_d
+    if {$w_d < $least} {
+        set highest [expr {$vt + sqrt(2 * [dict get $fit n] * $current * [dict get $diode l] / ([dict get $fit kp] * $least))}]
+        error "csl::inv $name: VOH = $voh is out of range, at I = [microamps $current] the diode would be $w_d um wide, under the kit's $least um; VOH must lie between $where and [format %.3f $highest] V"
+    }
     set width_d [expr {$nf_d * $w_d}]
     lassign [fingers [expr {$gv * $width_d * [dict get $logic l] / [dict get $diode l]}] $nmax] nf_l w_l
 
@@ -309,26 +326,26 @@ proc csl::inv_plan {name current gv sizing} {
 }
 
 # CSL inverter: source MP on VBP, diode MD and logic device ML on the output
-proc csl::inv {name current gv sizing} {
+proc csl::inv {name current gv voh sizing} {
     set channel [begin]
     set unit [dict get $sizing unit_source]
     set diode [dict get $sizing diode]
     set logic [dict get $sizing logic]
 
-    set plan [inv_plan $name $current $gv $sizing]
+    set plan [inv_plan $name $current $gv $voh $sizing]
     dict with plan {}
     set limit [spec::get max_sites]
     if {$sites > $limit} {
         set unit_current [dict get $unit current]
         set largest 0
         for {set count 1} {$count < $units} {incr count} {
-            if {[dict get [inv_plan $name [expr {$count * $unit_current}] $gv $sizing] sites] > $limit} break
+            if {[dict get [inv_plan $name [expr {$count * $unit_current}] $gv $voh $sizing] sites] > $limit} break
             set largest $count
         }
         if {$largest == 0} {
-            error "csl::inv $name: GV = $gv is out of range, at I = [microamps $current] it needs $sites sites, past the limit of $limit sites"
+            error "csl::inv $name: GV = $gv and VOH = $voh are out of range together, at I = [microamps $current] they need $sites sites, past the limit of $limit sites"
         }
-        error "csl::inv $name: I = [microamps $current] is out of range, it needs $sites sites, past the limit of $limit; at Gv = $gv, I must be [microamps $unit_current] to [microamps [expr {$largest * $unit_current}]]"
+        error "csl::inv $name: I = [microamps $current] is out of range, it needs $sites sites, past the limit of $limit; at Gv = $gv and VOH = $voh V, I must be [microamps $unit_current] to [microamps [expr {$largest * $unit_current}]]"
     }
     set edge [r edge]
 

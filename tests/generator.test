@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 test generator-unknown-cell {an unknown cell stops the build and writes nothing} -body {
     build-cells unknown csl_inv_1 nocell
-} -result {1 {build: unknown cell nocell, the cells are: csl_inv_1, csl_bias} {}}
+} -result {1 {build: unknown cell nocell, the cells are: csl_inv_1, csl_inv_2, csl_inv_4, csl_bias} {}}
 
 test generator-gv-below-one {Gv just below 1 is refused} -body {
     build-cells gv_low --name csl_inv_t --current 10u --gv 0.99
@@ -20,26 +20,44 @@ test generator-part-unit {a current between two whole numbers of unit sources is
 } -result {1 {build: csl::inv csl_inv_t: I = 12.5 uA is out of range, I must be a whole number of unit sources of 5 uA} {}}
 
 test generator-past-width {one unit source past the 64-site limit is refused} -body {
-    build-cells past_width --name csl_inv_t --current 105u --gv 5
-} -result {1 {build: csl::inv csl_inv_t: I = 105 uA is out of range, it needs 67 sites, past the limit of 64; at Gv = 5, I must be 5 uA to 100 uA} {}}
+    build-cells past_width --name csl_inv_t --current 95u --gv 5.9
+} -result {1 {build: csl::inv csl_inv_t: I = 95 uA is out of range, it needs 65 sites, past the limit of 64; at Gv = 5.9 and VOH = 0.60 V, I must be 5 uA to 90 uA} {}}
 
-test generator-at-width {the largest current that fits is drawn, 64 sites wide} -body {
-    build-cells at_width --name csl_inv_t --current 100u --gv 5
+test generator-at-width {the largest current that fits is drawn} -body {
+    build-cells at_width --name csl_inv_t --current 90u --gv 5.9
 } -result {0 {} {csl_inv_t.cdl csl_inv_t.gds csl_inv_t.lef csl_inv_t.v}}
 
 test generator-gv-past-width {a Gv too large for the row is refused by name} -body {
     lrange [build-cells gv_wide --name csl_inv_t --current 10u --gv 400] 0 1
-} -result {1 {build: csl::inv csl_inv_t: GV = 400 is out of range, at I = 10 uA it needs 399 sites, past the limit of 64 sites}}
+} -result {1 {build: csl::inv csl_inv_t: GV = 400 and VOH = 0.60 are out of range together, at I = 10 uA they need 377 sites, past the limit of 64 sites}}
+
+# Vt is 0.2665 V at tt, 27 C. The diode of 10 uA is 0.1438 um wide at VOH = 0.78 V, which
+# rounds to 0.14 um, and 0.1487 um at 0.77 V, which rounds to the kit's 0.15 um.
+test generator-voh-at-vt {a target VOH below Vt is refused} -body {
+    build-cells voh_low --name csl_inv_t --current 10u --gv 5.9 --voh 0.26
+} -result {1 {build: csl::inv csl_inv_t: VOH = 0.26 is out of range, VOH must be a voltage above Vt (0.267 V at tt, 27 C)} {}}
+
+test generator-voh-past-width {a target VOH whose diode is under the kit's width is refused} -body {
+    build-cells voh_high --name csl_inv_t --current 10u --gv 5.9 --voh 0.78
+} -result {1 {build: csl::inv csl_inv_t: VOH = 0.78 is out of range, at I = 10 uA the diode would be 0.14 um wide, under the kit's 0.15 um; VOH must lie between Vt (0.267 V at tt, 27 C) and 0.769 V} {}}
+
+test generator-voh-at-width {the highest VOH whose diode rounds to the kit's width is drawn} -body {
+    lindex [build-cells voh_top --name csl_inv_t --current 10u --gv 5.9 --voh 0.77] 0
+} -result 0
+
+test generator-voh-garbled {a VOH that is not a number is refused} -body {
+    build-cells voh_garbled --name csl_inv_t --current 10u --gv 5.9 --voh high
+} -result {1 {build: csl::inv csl_inv_t: VOH = high is out of range, VOH must be a voltage above Vt (0.267 V at tt, 27 C)} {}}
 
 test generator-not-a-current {a current that is not a number is refused} -body {
     build-cells garbled --name csl_inv_t --current ten --gv 5
 } -result {1 {build: I = ten is not a current (for example 15u)} {}}
 
-test generator-library {both library cells are drawn, with every view} -body {
+test generator-library {every library cell is drawn, with every view} -body {
     build-cells library
-} -result {0 {} {csl_bias.cdl csl_bias.gds csl_bias.lef csl_bias.v csl_inv_1.cdl csl_inv_1.gds csl_inv_1.lef csl_inv_1.v}}
+} -result {0 {} {csl_bias.cdl csl_bias.gds csl_bias.lef csl_bias.v csl_inv_1.cdl csl_inv_1.gds csl_inv_1.lef csl_inv_1.v csl_inv_2.cdl csl_inv_2.gds csl_inv_2.lef csl_inv_2.v csl_inv_4.cdl csl_inv_4.gds csl_inv_4.lef csl_inv_4.v}}
 
-foreach folder {unknown gv_low gv_one part_unit past_width at_width gv_wide garbled library} {
+foreach folder {unknown gv_low gv_one part_unit past_width at_width gv_wide voh_low voh_high voh_top voh_garbled garbled library} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
 cleanupTests

@@ -3,22 +3,24 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set netlist_built [file join [temporaryDirectory] netlist]
-lassign [build-cells netlist csl_inv_1 csl_bias] netlist_status netlist_error
+lassign [build-cells netlist csl_inv_1 csl_inv_2 csl_inv_4 csl_bias] netlist_status netlist_error
 if {$netlist_status != 0} {
     error "netlist.test: the generator failed: $netlist_error"
 }
 set netlist_inv [file join $test_root cells csl_inv_1.cdl]
 
-test netlist-inv {the generated csl_inv_1 matches cells/csl_inv_1.cdl} -body {
-    compare-netlists [file join $netlist_built cdl csl_inv_1.cdl] $netlist_inv csl_inv_1
-} -result match
+foreach cell {csl_inv_1 csl_inv_2 csl_inv_4} {
+    test netlist-$cell "the generated $cell matches cells/$cell.cdl" -body {
+        compare-netlists [file join $netlist_built cdl $cell.cdl] [file join $test_root cells $cell.cdl] $cell
+    } -result match
+}
 
 test netlist-bias {the generated csl_bias matches cells/csl_bias.cdl} -body {
     compare-netlists [file join $netlist_built cdl csl_bias.cdl] [file join $test_root cells csl_bias.cdl] csl_bias
 } -result match
 
 test netlist-width {a logic device 2% wider in the schematic is caught} -setup {
-    set wider [edited-copy $netlist_inv wider.cdl {w=1.8u} {w=1.84u}]
+    set wider [edited-copy $netlist_inv wider.cdl {w=2.01u} {w=2.05u}]
 } -body {
     compare-netlists [file join $netlist_built cdl csl_inv_1.cdl] $wider csl_inv_1
 } -cleanup {

@@ -1,0 +1,9 @@
+// csl_inv_4, written by gen/build.tcl
+`timescale 1ns / 1ps
+module csl_inv_4 (Y, A, VBP);
+    output Y;
+    input A;
+    input VBP;
+
+    not (Y, A);
+endmodule
