@@ -37,17 +37,19 @@ First review
      - Every device is drawn as fingers of one width per role, with the NMOS finger limited to
        0.67 um by the gate contacts above it. Every source is a whole number of 1.2 um by 1 um unit
        fingers of the csl_bias diode (5 uA each). The cell width limit is 64 sites.
-     - Tests ``generator-past-width`` (105 uA at Gv = 5 needs 67 sites and is refused, naming I and
-       its range), ``generator-at-width`` (100 uA is drawn at 64 sites), ``generator-part-unit`` and
-       ``generator-gv-past-width``. The drives run takes inverters of 40 uA (29 sites) and 100 uA
-       (64 sites) through signoff's drc, lvs and lef checks, in CI.
+     - Tests ``generator-past-width`` (95 uA at Gv = 5.9 and VOH = 0.60 V needs 65 sites and is
+       refused, naming I and its range), ``generator-at-width`` (90 uA is drawn),
+       ``generator-part-unit``, ``generator-gv-past-width`` and ``generator-voh-past-width``. The
+       drives run takes inverters of 40 uA (4 I0) and 90 uA through signoff's drc, lvs and lef
+       checks, in CI, and csl_inv_4 passes every drawn check of the signoff run.
    * - R3
      - The characterisation fixture shares the cell's VDD, so the bias branch adds 10 to 20 uA to
        the gate's own 10 uA and the leakage is 2 to 3 times too high.
      - major
      - The fixture's csl_bias and IREF are fed from their own supply VDDB, in the sign-off
        configuration (``fixture`` of the library, used by the logic check) and in
-       benches/bias.sp. Energy follows signoff's rule or is declared under ``differs``.
+       benches/bias.sp, benches/levels.sp and benches/margins.sp, where drivers and loads take a
+       third supply. Energy follows signoff's rule or is declared under ``differs``.
      - The fixture is built and the logic check runs with it (signoff run). The leakage test
        (csl_inv_1 at tt against I0 x VDD within 5%) is not built yet, since there is no Liberty
        (pending row ``liberty``).
@@ -60,8 +62,8 @@ First review
        most 16 units of I0, checked in the block. csl_bias carries a MOS capacitor on VBP of 19
        fingers of 1.2 um by 1 um, which makes it 63 sites wide: with the 16 fingers of 1.2 um by
        0.5 um drawn first, the kick reached -22.0 mV at ss.
-     - benches/group.sp on the extracted cells (signoff run): bias_kick is met, from -14.1 mV to
-       +12.6 mV at tt and from -16.7 mV to +14.6 mV at ss over the four temperatures.
+     - benches/group.sp on the extracted cells (signoff run): bias_kick is met, from -14.6 mV to
+       +12.8 mV at tt and from -17.3 mV to +14.9 mV at ss over the four temperatures.
        tests/group.test checks the bench's figures against stand-in cells of known response.
        tools/check_domains.tcl, which enforces the 16-unit rule, is not built yet (pending).
    * - R5
@@ -84,21 +86,28 @@ First review
      - Every signed row has two-sided limits: supply_step, conv_supply_step, bias_accuracy,
        bias_kick, bias_kick_conv, bias_kick_mixed, group_supply and routed_bias_kick.
      - ``signoff validate`` on the spec file (every signoff run) and the bias bench on the
-       extracted cells: bias_accuracy is met at both corners, from +2.0% to +4.8% at tt and from
-       -4.0% to -0.2% at ss, over -40, 27, 125 and 150 C (signoff run).
+       extracted cells: bias_accuracy is met at both corners, from +1.9% to +4.8% at tt and from
+       -4.1% to -0.2% at ss, over -40, 27, 125 and 150 C (signoff run). supply_step is met, from
+       +2.1% to +3.9%.
    * - R8
      - The FSCL swing is below its 0.20 V row at -40 C with xi = 0.8.
      - major
      - xi and beta_D are chosen at -40 C and the PMOS headroom is then checked at ss, 1.08 V
        and 150 C.
-     - Not built yet: the FSCL cells, the fit test of Vt over temperature and the FSCL bench are
-       pending.
+     - size/fit.tcl refuses a fit whose Vt at -40 C does not lie 20 mV to 90 mV above Vt at
+       27 C, and one whose two temperatures give one curve; tests ``fit-rise-limits`` and
+       ``fit-same-curve`` cover both. The fits of ``make fits`` rise by 48 mV at tt and 47 mV at
+       ss. The FSCL cells and their bench are not built yet (pending).
    * - R9
      - Table I's VM, as copied, disagrees with its derivation from the currents.
      - minor
      - Each expression is checked at one point against an ngspice DC sweep, and the datasheet
        states the form that holds.
-     - Not built yet: size/table1.tcl and its test come with the fitted sizing.
+     - tests/table1.test sweeps the extracted csl_inv_1 with its csl_bias at tt, 27 C. VM from
+       size/table1.tcl, Vt + (VOH - Vt) / sqrt(1 + Gv), lies 0.3 mV from the sweep
+       (``table1-sweep-vm``), and the printed form lies 182 mV away (``table1-sweep-vm-printed``
+       asserts more than 100 mV). VOH, VOL and VIL meet 20 mV. VIH misses it by 8 mV and stands
+       in tests/misses.
 
 Second review
 -------------

@@ -9,18 +9,22 @@ Every cell is drawn by Tcl procedures in Magic from the kit's device generators,
 | command | what it does |
 |---|---|
 | `make` | builds every cell of cells/cells.tcl into build/: GDS, CDL, LEF and Verilog |
-| `make test` | runs the tcltest suite (tests/all.tcl), builds the cells and runs `signoff run signoff/sg13g2_csl.toml` |
+| `make test` | builds and extracts the cells, runs the tcltest suite (tests/all.tcl), fits sg13_lv_nmos afresh, checks the drive range and runs `signoff run signoff/sg13g2_csl.toml` |
 
-Other targets: `make cell NAME=csl_inv_x I=15u GV=3` draws a new inverter drive into build/, `make views` copies the rebuilt LEF and Verilog over the committed ones, and `make signoff` runs the sign-off alone.
+Other targets: `make cell NAME=csl_inv_x I=15u GV=3 VOH=0.6` draws a new inverter drive into build/cell (VOH is optional, 0.60 V by default), `make extract` writes the netlists that the tests simulate, `make fits` runs size/fit.tcl and copies its fits over size/fits/, `make views` copies the rebuilt LEF and Verilog over the committed ones, and `make signoff` runs the sign-off alone.
+
+An inverter is sized from its current I, the ratio Gv = beta_L / beta_D and a target VOH at tt, 27 C, through Table I of "Digital circuit techniques for mixed analog/digital circuits applications" (size/table1.tcl) with the fit of sg13_lv_nmos in size/fits/. The generator refuses a parameter out of range with a message that names it and its range.
 
 ## Cells
 
 | cell | function | pins | bias current | size |
 |---|---|---|---|---|
 | csl_inv_1 | Y = !A | A, Y, VBP | 10 uA | 10 sites, 18.14 um2 |
+| csl_inv_2 | Y = !A | A, Y, VBP | 20 uA | 18 sites, 32.66 um2 |
+| csl_inv_4 | Y = !A | A, Y, VBP | 40 uA | 31 sites, 56.25 um2 |
 | csl_bias | reference mirror, IREF into VBN | VBN, VBP | mirrors IREF | 63 sites, 114.31 um2 |
 
-The sizes are those of the sign-off run recorded in doc/runtime.md. Every cell has VDD and VSS rails on Metal1. The bias pins VBP and VBN are Metal2 pins on vertical tracks at 0.24 um and 0.72 um from the cell's left edge. One csl_bias serves at most 16 units of 10 uA. The cells still pending, and every figure not yet met, are listed in signoff/pending.
+The sizes are those of the sign-off run recorded in doc/runtime.md, and doc/datasheet.md gives the levels, margins and devices of each cell. Every cell has VDD and VSS rails on Metal1. The bias pins VBP and VBN are Metal2 pins on vertical tracks at 0.24 um and 0.72 um from the cell's left edge. One csl_bias serves at most 16 units of 10 uA. The cells still pending, and every figure not yet met, are listed in signoff/pending.
 
 ## Tools
 
@@ -29,10 +33,11 @@ The sizes are those of the sign-off run recorded in doc/runtime.md. Every cell h
 | IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2 | devices, rules, models and the standard cells that set the template |
 | Magic | draws the cells (gen/build.tcl) |
 | Netgen | compares the generated and the hand-written netlists in the tests |
-| ngspice | benches |
+| ngspice | benches, the fits of size/fit.tcl and the tests |
 | KLayout, with its Python module in $PYTHON_EXE | reads the template from the kit (tools/read_template.py) |
 | Tcl 8.6 with tcllib and tcltest | generator support and the test suite |
 | python3 (3.11 or newer) | reads the specification through tomllib |
+| matplotlib, from PyPI | draws doc/transfer.png (tools/plot_transfer.py); CI does not use it |
 | `signoff` | the project's sign-off |
 
 `signoff run signoff/sg13g2_csl.toml` judges the library: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the specification table, the routed block, the rebuilt views and the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.

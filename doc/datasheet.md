@@ -2,22 +2,27 @@
 
 ## Cells
 
-| cell | function | width | area | kit reference |
-|---|---|---|---|---|
-| csl_inv_1 | Y = !A, I0 = 10 uA | 10 sites (4.80 um) | 18.14 um2 | sg13g2_inv_1, 3 sites, 5.44 um2 |
-| csl_bias | IREF into VBN, VBP out | 63 sites (30.24 um) | 114.31 um2 | none |
+| cell | function | bias current | width | area | kit reference | area ratio |
+|---|---|---|---|---|---|---|
+| csl_inv_1 | Y = !A | I0 = 10 uA | 10 sites (4.80 um) | 18.14 um2 | sg13g2_inv_1, 3 sites, 5.44 um2 | 3.3 |
+| csl_inv_2 | Y = !A | 2 I0 = 20 uA | 18 sites (8.64 um) | 32.66 um2 | sg13g2_inv_2, 4 sites, 7.26 um2 | 4.5 |
+| csl_inv_4 | Y = !A | 4 I0 = 40 uA | 31 sites (14.88 um) | 56.25 um2 | sg13g2_inv_4, 6 sites, 10.89 um2 | 5.2 |
+| csl_bias | IREF into VBN, VBP out | mirrors IREF | 63 sites (30.24 um) | 114.31 um2 | none | |
 
 Every cell is 3.78 um high, on the kit's CoreSite, with VDD and VSS rails on Metal1 and the kit's
-tap strips under both rails, so no tap cell is needed. csl_inv_1 is 3.3 times the area of
-sg13g2_inv_1. One csl_bias serves 16 units of I0, which adds 7.1 um2 to each unit.
+tap strips under both rails, so no tap cell is needed. An inverter draws its bias current in
+both states, so its static power is I times VDD: 12 uW, 24 uW and 48 uW at tt (1.2 V). The
+kit's inverters draw leakage only. One csl_bias serves 16 units of I0, which adds 7.1 um2 to
+each unit. The widths of csl_inv_2 and csl_inv_4 are set by the NMOS row, where ML is drawn in
+6 and 12 fingers.
 
 ## Pins
 
 | cell | pin | layer | direction | level |
 |---|---|---|---|---|
-| csl_inv_1 | A | Metal1 | input | CSL |
-| csl_inv_1 | Y | Metal1 | output | CSL |
-| csl_inv_1 | VBP | Metal2, track at x = 0.24 um | input | bias |
+| csl_inv_1, csl_inv_2, csl_inv_4 | A | Metal1 | input | CSL |
+| csl_inv_1, csl_inv_2, csl_inv_4 | Y | Metal1 | output | CSL |
+| csl_inv_1, csl_inv_2, csl_inv_4 | VBP | Metal2, track at x = 0.24 um | input | bias |
 | csl_bias | VBN | Metal2, track at x = 0.72 um | input | reference current, 10 uA |
 | csl_bias | VBP | Metal2, track at x = 0.24 um | output | bias |
 
@@ -26,8 +31,14 @@ sg13g2_inv_1. One csl_bias serves 16 units of I0, which adds 7.1 um2 to each uni
 | cell | device | role | W (um) | L (um) | fingers |
 |---|---|---|---|---|---|
 | csl_inv_1 | MP | current source, gate on VBP | 2.4 | 1.0 | 2 unit fingers |
-| csl_inv_1 | MD | load diode | 0.36 | 0.5 | 1 |
-| csl_inv_1 | ML | logic device (Gv = 5) | 1.8 | 0.5 | 3 |
+| csl_inv_1 | MD | load diode | 0.34 | 0.5 | 1 |
+| csl_inv_1 | ML | logic device | 2.01 | 0.5 | 3 |
+| csl_inv_2 | MP | current source | 4.8 | 1.0 | 4 unit fingers |
+| csl_inv_2 | MD | load diode | 0.68 | 0.5 | 2 |
+| csl_inv_2 | ML | logic device | 4.02 | 0.5 | 6 |
+| csl_inv_4 | MP | current source | 9.6 | 1.0 | 8 unit fingers |
+| csl_inv_4 | MD | load diode | 1.35 | 0.5 | 3 |
+| csl_inv_4 | ML | logic device | 7.92 | 0.5 | 12 |
 | csl_bias | MN0 | NMOS diode on VBN | 1.98 | 2.5 | 3 |
 | csl_bias | MN1 | NMOS mirror into VBP | 2.01 | 2.5 | 3 |
 | csl_bias | MP0 | PMOS diode on VBP | 2.4 | 1.0 | 2 unit fingers |
@@ -37,20 +48,90 @@ A unit finger is 1.2 um by 1 um and carries 5 uA. Every current source is a whol
 fingers, so its ratio to the csl_bias diode is exact. The mirror output MN1 is 1.5% wider than
 MN0, which centres the systematic error of the PMOS mirror between tt and ss.
 
+## Sizing
+
+MD and ML are sized by Table I of "Digital circuit techniques for mixed analog/digital circuits
+applications" (Saez, Kayal, Declercq and Schneider, Section II). The diode's beta follows from
+the bias current I and the target VOH, beta_D = 2 n I / (VOH - Vt)^2, and the logic device's from
+the ratio Gv = beta_L / beta_D. Widths are rounded to whole 10 nm fingers of at most 0.67 um,
+so the drawn Gv of csl_inv_1 is 5.91. The library's inverters are drawn at VOH = 0.60 V and
+Gv = 5.9 at tt, 27 C. The high noise margin is least at -40 C, where Vt is highest, and a higher
+VOH would raise the supply step at ss, which is 3.9% at 0.60 V. Gv = 5.9 is the largest ratio
+whose ML fits three fingers in the NMOS row of csl_inv_1, which keeps that cell at 10 sites.
+
+Vt, n and beta of sg13_lv_nmos come from size/fit.tcl (`make fits`), which sweeps a
+diode-connected device of 1 um by 0.5 um with its source at 0, 0.2 and 0.4 V, and fits sqrt(I)
+against VG between 1.5 uA and 15 uA per square. The shift of the intercept with the source
+voltage gives n, so n is separated from beta. kp is the beta of one square.
+
+| corner | temperature | Vt (V) | n | kp (uA/V2) |
+|---|---|---|---|---|
+| tt | -40 C | 0.3146 | 1.109 | 404.4 |
+| tt | 27 C | 0.2665 | 1.115 | 294.1 |
+| tt | 125 C | 0.1852 | 1.126 | 183.8 |
+| tt | 150 C | 0.1624 | 1.131 | 164.2 |
+| ss | -40 C | 0.3653 | 1.110 | 389.3 |
+| ss | 27 C | 0.3184 | 1.113 | 284.8 |
+| ss | 125 C | 0.2371 | 1.125 | 178.1 |
+| ss | 150 C | 0.2148 | 1.127 | 159.1 |
+
+### Table I against simulation
+
+Each level of size/table1.tcl was compared with an ngspice DC sweep of the extracted csl_inv_1
+with its csl_bias at tt, 27 C (tests/table1.test, deck tests/cases/inverter_sweep.sp), with
+I = 10 uA and the drawn MD and ML.
+
+| level | Table I, derived form (V) | Table I, printed form (V) | sweep (V) | error of the derived form |
+|---|---|---|---|---|
+| VOH | 0.6004 | same | 0.6003 | +0.1 mV |
+| VOL | 0.0265 | 0.0295 | 0.0264 | +0.1 mV |
+| VM | 0.3935 | 0.5753 | 0.3938 | -0.3 mV |
+| VIL | 0.3187 | 0.3913 | 0.3188 | -0.1 mV |
+| VIH | 0.4224 | 0.4281 | 0.4505 | -28.1 mV |
+
+The derived forms follow from the square law I = beta / (2 n) (VG - Vt - n VS)^2 with both
+devices named. VM = Vt + (VOH - Vt) / sqrt(1 + Gv) holds. The form in the copy of the paper,
+with Gv^-1 under the root, is 182 mV high and does not hold. The printed VOL lacks the factor
+1/n of the triode current, and the printed VIL is 73 mV high. VIH, taken with ML in triode and
+MD off, is 28 mV below the sweep in either form, past the 20 mV that the other levels meet. The
+test of VIH stands in tests/misses.
+
+Row voh_table1 reports the same comparison at every corner and temperature, with the fit of
+that corner and the measured source current: from -2.3% to +1.7% of VOH (signoff run).
+
 ## Measured rows
 
-Figures from benches/bias.sp and benches/group.sp on the extracted cells, at tt (1.2 V) and ss
-(1.08 V), each at -40, 27, 125 and 150 C, in the signoff run recorded in doc/runtime.md.
+Figures from the benches on the extracted cells, at tt (1.2 V) and ss (1.08 V), each at -40,
+27, 125 and 150 C, in the signoff run recorded in doc/runtime.md. The mismatch rows run 30
+seeded samples at tt at each temperature. Each level and margin row measures csl_inv_1,
+csl_inv_2 and csl_inv_4, each driven by a like gate and loading a like gate, with csl_bias on a
+supply of its own. doc/levels.md gives every cell's worst value.
 
 | row | limit | tt | ss | status |
 |---|---|---|---|---|
-| bias_accuracy (%) | -5 to 5 | 1.96 to 4.79 | -3.98 to -0.25 | met |
-| bias_kick (mV) | -20 to 20 | -14.1 to 12.6 | -16.7 to 14.6 | met |
-| group_supply (%) | -5 to 5 | -8.7 to 8.7 | -10.0 to 10.3 | missed, pending |
-| group_charge | reported | -1.10 to -0.04 | -0.89 to -0.03 | stretch |
+| voh (V) | at least 0.55 | 0.600 to 0.612 | 0.659 to 0.667 | met |
+| vol (V) | at most 0.15 | 0.022 to 0.036 | 0.021 to 0.035 | met |
+| swing (V) | at least 0.45 | 0.571 to 0.581 | 0.631 to 0.643 | met |
+| supply_step (%) | -5 to 5 | 2.05 to 2.59 | 3.53 to 3.91 | met |
+| nmh (V) | at least 0.10 | 0.128 to 0.210 | 0.129 to 0.209 | met |
+| nml (V) | at least 0.12 | 0.197 to 0.338 | 0.252 to 0.391 | met |
+| nmh_mismatch (V) | at least 0.05 | 0.099 to 0.222 | not run | met |
+| nml_mismatch (V) | at least 0.06 | 0.188 to 0.345 | not run | met |
+| voh_table1 (%) | reported | -0.23 to 1.74 | -2.25 to -0.45 | stretch |
+| bias_accuracy (%) | -5 to 5 | 1.91 to 4.81 | -4.08 to -0.23 | met |
+| bias_kick (mV) | -20 to 20 | -14.6 to 12.8 | -17.3 to 14.9 | met |
+| group_supply (%) | -5 to 5 | -8.9 to 8.9 | -10.1 to 10.5 | missed, pending |
+| group_charge | reported | -1.07 to -0.03 | -0.87 to -0.02 | stretch |
 
-The output levels printed by the bias bench are VOH 0.59 V and VOL 0.03 V to 0.04 V at tt, and
-VOH 0.65 V at ss. group_charge is the excess charge of 16 sg13g2_inv_1 over that of 16 csl_inv_1
-over 50 ns after the edge, signed. Near -1 on the edge that charges the CMOS outputs, it shows
-that the recovery of VBP after a group edge moves as much charge as the CMOS group does. Every
-other row of the specification is pending, as listed in signoff/pending.
+![Transfer curves of csl_inv_1](transfer.png)
+
+The curves above are DC sweeps of the extracted csl_inv_1 with its csl_bias, made by
+tools/plot_transfer.py after `make extract`; the dashed lines are the limits of rows voh and
+vol. The curves move to lower inputs as Vt falls with temperature, so the high noise margin is
+least at -40 C and the low one at 150 C.
+csl_inv_1 and csl_inv_2 have the same levels, since every device of csl_inv_2 is exactly twice
+that of csl_inv_1. The supply step is the change of the settled current from the high to the
+low output state: in the low state MP sees more drain-source voltage and carries more current.
+group_charge is the excess charge of 16 sg13g2_inv_1 over that of 16 csl_inv_1 over 50 ns after
+the edge, signed. Every other row of the specification is pending, as listed in
+signoff/pending.
