@@ -2,7 +2,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 CONFIG = signoff/sg13g2_csl.toml
 LOGS = build/logs
 
-.PHONY: all cells cell extract fits fresh-fits drives views test tests suite signoff run-signoff clean
+.PHONY: all cells cell extract fits fresh-fits drives levels views test tests suite signoff run-signoff clean
 
 all: cells
 
@@ -41,6 +41,14 @@ drives:
 	    grep -a '^built' $(LOGS)/drives.log; \
 	done
 	signoff run signoff/sg13g2_csl_drives.toml --only drc,lvs,lef
+
+# every CSL cell's worst level and margin, from the runs of the last signoff run
+LEVEL_ROWS = voh,vol,swing,supply_step,nmh,nml,nmh_mismatch,nml_mismatch,voh_table1
+levels:
+	@tclsh tools/worst.tcl --runs build/signoff/sg13g2_csl/spec --limits signoff/sg13g2_csl.limits.toml \
+	    --cells $$(tclsh tools/cell_names.tcl --logic | paste -sd,) --rows $(LEVEL_ROWS) \
+	    --run "$${RUN:-the last signoff run}" > build/levels.md
+	mv build/levels.md doc/levels.md
 
 # copy the rebuilt views over the committed ones
 views: cells

@@ -111,14 +111,17 @@ proc fit::simulate {root runs jobs} {
     return $folders
 }
 
-# the kit's .spiceinit is read from the working folder, so each run starts in its own
+# The kit's .spiceinit is read from the working folder, so each run starts in its own.
+# ngspice starts a second OpenMP thread whatever num_threads says, and with the default wait
+# policy two runs on two cores spin against each other for a minute: the threads sleep instead.
 proc fit::start {index folder} {
     variable output
     variable running
     set here [pwd]
     cd $folder
     try {
-        set channel [open [list | env PDK=ihp-sg13g2 ngspice -b -D num_threads=1 deck.sp < /dev/null 2>@1] r]
+        set channel [open [list | env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 OMP_WAIT_POLICY=passive \
+            ngspice -b -D num_threads=1 deck.sp < /dev/null 2>@1] r]
     } finally {
         cd $here
     }

@@ -4,6 +4,7 @@ package require tcltest 2.5
 rename ::tcltest::test ::tcltest::RunOne
 proc ::tcltest::test {name args} {
     variable numTests
+    lappend ::ran_names $name
     set before $numTests(Failed)
     uplevel 1 [list ::tcltest::RunOne $name {*}$args]
     if {$numTests(Failed) > $before} {
@@ -35,6 +36,7 @@ foreach line [split [read $fd] \n] {
 close $fd
 
 set failed_names {}
+set ran_names {}
 runAllTests
 
 lassign $counts total passed skipped failed
@@ -45,8 +47,9 @@ foreach name $failed_names {
     }
 }
 set mended {}
+# a miss in a file that was not run this time is left alone
 dict for {name reason} $misses {
-    if {$name ni $failed_names} {
+    if {$name in $ran_names && $name ni $failed_names} {
         lappend mended $name
     }
 }

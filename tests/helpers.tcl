@@ -93,7 +93,8 @@ proc bench-values {deck cells name} {
     puts $fd [join [lrange [split $text \n] 1 end] \n]
     close $fd
     # one thread a run
-    set status [catch {exec ngspice -D num_threads=1 -b $run < /dev/null 2>@1} output]
+    set status [catch {exec env OMP_NUM_THREADS=1 OMP_WAIT_POLICY=passive \
+        ngspice -D num_threads=1 -b $run < /dev/null 2>@1} output]
     file delete -force $folder
     set values {}
     foreach line [split $output \n] {
@@ -142,7 +143,8 @@ proc kit-values {deck netlists} {
     close $fd
     set here [pwd]
     cd $folder
-    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b -D num_threads=1 deck.sp < /dev/null 2>@1} output]
+    set status [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 OMP_WAIT_POLICY=passive \
+        ngspice -b -D num_threads=1 deck.sp < /dev/null 2>@1} output]
     cd $here
     file delete -force $folder
     set values {}

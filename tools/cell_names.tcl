@@ -1,4 +1,9 @@
-# the library's cells, one a line, in the order of cells/cells.tcl
+# the library's cells, one a line, in the order of cells/cells.tcl; --logic leaves out csl_bias
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root cells cells.tcl]
-puts [join [dict keys $cells] \n]
+set names {}
+dict for {name entry} $cells {
+    if {[lindex $argv 0] eq "--logic" && [lindex $entry 0] eq "bias"} continue
+    lappend names $name
+}
+puts [join $names \n]

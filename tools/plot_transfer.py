@@ -54,7 +54,8 @@ def sweep(folder, corner, temp):
         inverter=extracted / "csl_inv_1.spice", bias=extracted / "csl_bias.spice"))
     run = subprocess.run(["ngspice", "-b", "-D", "num_threads=1", "deck.sp"], cwd=folder,
                          stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                         env=dict(os.environ, PDK="ihp-sg13g2"))
+                         env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1",
+                                  OMP_WAIT_POLICY="passive"))
     curve = folder / "curve.txt"
     if run.returncode != 0 or "Error" in run.stdout or not curve.exists():
         fail(f"ngspice failed at {corner}, {temp} C in {folder}")
