@@ -86,23 +86,6 @@ proc table1::size {current voh gv fit} {
     return [dict create beta_d $beta_d beta_l [expr {$gv * $beta_d}]]
 }
 
-proc table1::size {current voh gv fit} {
-    check $current $gv
-    number $voh VOH
-    set vt [dict get $fit vt]
-    if {$voh <= $vt} {
-        error "table1: VOH = $voh V is out of range, VOH must lie above Vt ([format %.3f $vt] V)"
-    }
-    set beta_d [expr {2 * [dict get $fit n] * $current / ($voh - $vt) ** 2}]
-    return [dict create beta_d $beta_d beta_l [expr {$gv * $beta_d}]]
-}
-
-# VOH from the diode's drawn W and L
-proc table1::voh {current w l fit} {
-    set beta_d [expr {[dict get $fit kp] * $w / $l}]
-    return [dict get [levels $current 1 $beta_d $fit] voh]
-}
-
 proc table1::si {text} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
     if {[regexp {^([0-9.eE+-]+)([fpnum]?)$} $text -> number unit] && [string is double -strict $number]} {
