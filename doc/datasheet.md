@@ -97,15 +97,18 @@ MD off, is 28 mV below the sweep in either form, past the 20 mV that the other l
 test of VIH stands in tests/misses.
 
 Row voh_table1 reports the same comparison at every corner and temperature, with the fit of
-that corner and the measured source current: from -2.3% to +1.7% of VOH (signoff run).
+that corner and the measured source current: from -2.3% to +1.7% of VOH in the signoff run
+below.
 
 ## Measured rows
 
 Figures from the benches on the extracted cells, at tt (1.2 V) and ss (1.08 V), each at -40,
-27, 125 and 150 C, in the signoff run recorded in doc/runtime.md. The mismatch rows run 30
-seeded samples at tt at each temperature. Each level and margin row measures csl_inv_1,
-csl_inv_2 and csl_inv_4, each driven by a like gate and loading a like gate, with csl_bias on a
-supply of its own. doc/levels.md gives every cell's worst value.
+27, 125 and 150 C, in the signoff run of CI on a clean clone of commit 4a99f80 (doc/runtime.md).
+The mismatch rows run 30 seeded samples at tt at each temperature. Each level and margin row
+measures csl_inv_1, csl_inv_2 and csl_inv_4, each driven by a like gate and loading a like gate,
+with csl_bias on a supply of its own. doc/levels.md, written by tools/worst.tcl from the same
+run, gives every cell's worst value at each corner, with the temperature and sample where it
+falls.
 
 | row | limit | tt | ss | status |
 |---|---|---|---|---|
