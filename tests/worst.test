@@ -2,9 +2,10 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $test_root tools worst.tcl]
+source [file join $test_root tests cases worst_runs.tcl]
 
 set worst_tool [file join $test_root tools worst.tcl]
-set case_runs [file join $test_root tests cases worst_runs]
+set case_runs [worst-case-runs [file join [temporaryDirectory] worst_case]]
 set case_limits [file join $test_root tests cases worst_limits.toml]
 
 # the tool on the test case, with the given options in place of the case's
@@ -74,7 +75,7 @@ test worst-pick-stretch-last {a row without bounds: the largest magnitude, given
 # the table of the test case
 test worst-heading {the document names its generator and the run under its title} -body {
     lrange [split [worst-case] \n] 0 2
-} -match glob -result {{# Worst case of each cell} {} {Written by tools/worst.tcl (`make levels`) for the test case, from the runs in *worst_runs.}}
+} -match glob -result {{# Worst case of each cell} {} {Written by tools/worst.tcl (`make levels`) for the test case, from the runs in *worst_case.}}
 
 test worst-limit-edge {0.5001 against at least 0.5 is met, 0.4999 is missed} -body {
     table-lines [worst-case] high
@@ -173,4 +174,5 @@ test worst-command-table {the command prints the table on stdout} -body {
 } -result {| high | csl_inv_1 | at least 0.5 | V | 0.5001 at 27 C | 0.6 at 125 C | met |
 | high | csl_inv_2 | at least 0.5 | V | 0.4999 at 125 C | 0.66 at 125 C | missed |}
 
+file delete -force $case_runs
 cleanupTests
