@@ -11,7 +11,7 @@ Every cell is drawn by Tcl procedures in Magic from the kit's device generators,
 | `make` | builds every cell of cells/cells.tcl into build/: GDS, CDL, LEF and Verilog |
 | `make test` | builds and extracts the cells, runs the tcltest suite (tests/all.tcl), fits sg13_lv_nmos afresh, checks the drive range and runs `signoff run signoff/sg13g2_csl.toml` |
 
-Other targets: `make cell NAME=csl_inv_x I=15u GV=3 VOH=0.6` draws a new inverter drive into build/cell (VOH is optional, 0.60 V by default), `make extract` writes the netlists that the tests simulate, `make fits` runs size/fit.tcl and copies its fits over size/fits/, `make views` copies the rebuilt LEF and Verilog over the committed ones, and `make signoff` runs the sign-off alone.
+Other targets: `make cell NAME=csl_inv_x I=15u GV=3 VOH=0.6` draws a new inverter drive into build/cell (VOH is optional, 0.60 V by default), `make extract` writes the netlists that the tests simulate, `make fits` runs size/fit.tcl and copies its fits over size/fits/, `make views` copies the rebuilt LEF and Verilog over the committed ones, `make signoff` runs the sign-off alone, and `make levels RUN="..."` writes doc/levels.md, the worst level and margin of each cell, from the runs of the last sign-off.
 
 An inverter is sized from its current I, the ratio Gv = beta_L / beta_D and a target VOH at tt, 27 C, through Table I of "Digital circuit techniques for mixed analog/digital circuits applications" (size/table1.tcl) with the fit of sg13_lv_nmos in size/fits/. The generator refuses a parameter out of range with a message that names it and its range.
 
