@@ -77,62 +77,25 @@ proc edited-copy {path name pattern replacement} {
     return [tcltest::makeFile $text $name]
 }
 
-# run a bench deck as signoff would, with {vdd} set and the given cells included;
-# gives the values printed under one name, in order
-proc bench-values {deck cells name} {
-    set fd [open $deck]
-    set text [string map {{{vdd}} 1.2} [read $fd]]
-    close $fd
-    set folder [file join [tcltest::temporaryDirectory] bench]
-    file delete -force $folder
-    file mkdir $folder
-    set run [file join $folder deck.sp]
-    set fd [open $run w]
-    puts $fd [lindex [split $text \n] 0]
-    puts $fd ".include $cells"
-    puts $fd [join [lrange [split $text \n] 1 end] \n]
-    close $fd
-    # one thread a run
-    set status [catch {exec env OMP_NUM_THREADS=1 OMP_WAIT_POLICY=passive \
-        ngspice -D num_threads=1 -b $run < /dev/null 2>@1} output]
-    file delete -force $folder
-    set values {}
-    foreach line [split $output \n] {
-        if {[regexp "^$name = (\\S+)$" $line -> value]} {
-            if {![string is double -strict $value]} {
-                error "bench-values: $name = $value is not a number"
-            }
-            lappend values $value
-        }
-    }
-    if {$status != 0 || [regexp -line {^Error|error:} $output] || [llength $values] == 0} {
-        error "bench-values: $deck did not run: [lindex [split [string trim $output] \n] end]"
-    }
-    return $values
-}
-
-proc rounded {values} {
-    set result {}
-    foreach value $values {
-        lappend result [format %.2f $value]
-    }
-    return $result
-}
-
-# run a deck with the kit's models and the given netlists included after its title line;
-# gives the values printed as "name = number", as a dict
-proc kit-values {deck netlists} {
+# run a deck in a folder of its own, with {vdd} set and the given netlists included after its
+# title line, one thread a run; with kit set, the kit's models and .spiceinit are found there.
+# Gives the exit status and the output.
+proc run-deck {deck netlists {kit 0}} {
     foreach path [concat [list $deck] $netlists] {
         if {![file readable $path]} {
-            error "kit-values: $path: file not found"
+            error "run-deck: $path: file not found"
         }
     }
-    set folder [file join [tcltest::temporaryDirectory] kit_run]
+    set folder [file join [tcltest::temporaryDirectory] deck_run]
     file delete -force $folder
     file mkdir $folder
-    file copy [file join [need-env PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set environment {OMP_NUM_THREADS=1 OMP_WAIT_POLICY=passive}
+    if {$kit} {
+        file copy [file join [need-env PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+        lappend environment PDK=ihp-sg13g2
+    }
     set fd [open $deck]
-    set lines [split [read $fd] \n]
+    set lines [split [string map {{{vdd}} 1.2} [read $fd]] \n]
     close $fd
     set fd [open [file join $folder deck.sp] w]
     puts $fd [lindex $lines 0]
@@ -143,18 +106,66 @@ proc kit-values {deck netlists} {
     close $fd
     set here [pwd]
     cd $folder
-    set status [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 OMP_WAIT_POLICY=passive \
-        ngspice -b -D num_threads=1 deck.sp < /dev/null 2>@1} output]
+    set status [catch {exec env {*}$environment ngspice -b -D num_threads=1 deck.sp < /dev/null 2>@1} output]
     cd $here
     file delete -force $folder
+    return [list $status $output]
+}
+
+proc failed-run {status output} {
+    expr {$status != 0 || [regexp -line {^Error|error:} $output]}
+}
+
+# run a bench deck as signoff would; gives the values printed under one name, in order
+proc bench-values {deck cells name} {
+    lassign [run-deck $deck [list $cells]] status output
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp "^$name = (\\S+)$" $line -> value]} {
+            if {![string is double -strict $value]} {
+                error "bench-values: $name = $value is not a number"
+            }
+            lappend values $value
+        }
+    }
+    if {[failed-run $status $output] || [llength $values] == 0} {
+        error "bench-values: $deck did not run: [lindex [split [string trim $output] \n] end]"
+    }
+    return $values
+}
+
+# run a deck with the kit's models; gives the values printed as "name = number", as a dict
+proc kit-values {deck netlists} {
+    lassign [run-deck $deck $netlists 1] status output
     set values {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
             dict set values $name $value
         }
     }
-    if {$status != 0 || [regexp -line {^Error|error:} $output] || [dict size $values] == 0} {
+    if {[failed-run $status $output] || [dict size $values] == 0} {
         error "kit-values: $deck did not run: [lindex [split [string trim $output] \n] end]"
     }
     return $values
+}
+
+# gives "within" when each value is within tolerance of the one expected, in order
+proc within {values expected tolerance} {
+    if {[llength $values] != [llength $expected]} {
+        return "got $values"
+    }
+    foreach value $values wanted $expected {
+        if {abs($value - $wanted) > $tolerance} {
+            return "got $values"
+        }
+    }
+    return within
+}
+
+proc rounded {values} {
+    set result {}
+    foreach value $values {
+        lappend result [format %.2f $value]
+    }
+    return $result
 }

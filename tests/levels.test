@@ -2,19 +2,6 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-# gives "within" when each value is within tolerance of the one expected, in order
-proc within {values expected tolerance} {
-    if {[llength $values] != [llength $expected]} {
-        return "got $values"
-    }
-    foreach value $values wanted $expected {
-        if {abs($value - $wanted) > $tolerance} {
-            return "got $values"
-        }
-    }
-    return within
-}
-
 set bench_levels [file join $test_root benches levels.sp]
 set levels_stubs [file join $test_root tests cases levels_stubs.sp]
 

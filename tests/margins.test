@@ -2,31 +2,10 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-# gives "within" when each value is within tolerance of the one expected, in order
-proc within {values expected tolerance} {
-    if {[llength $values] != [llength $expected]} {
-        return "got $values"
-    }
-    foreach value $values wanted $expected {
-        if {abs($value - $wanted) > $tolerance} {
-            return "got $values"
-        }
-    }
-    return within
-}
-
 # the margin lines and the deck's own error lines that a deck prints before it ends,
-# whether or not it runs through, with {vdd} and the cells given as bench-values gives them
+# whether or not it runs through
 proc printed-margins {deck cells} {
-    set fd [open $deck]
-    set lines [split [string map {{{vdd}} 1.2} [read $fd]] \n]
-    close $fd
-    set run [file join [tcltest::temporaryDirectory] printed.sp]
-    set fd [open $run w]
-    puts $fd [join [linsert $lines 1 ".include $cells"] \n]
-    close $fd
-    catch {exec ngspice -D num_threads=1 -b $run < /dev/null 2>@1} output
-    file delete $run
+    lassign [run-deck $deck [list $cells]] status output
     return [regexp -all -inline -line {^(?:nm[hl]_v = |error: ).*$} $output]
 }
 

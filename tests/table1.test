@@ -6,13 +6,6 @@ source [file join $test_root size table1.tcl]
 set table_fits [file join $test_root size fits]
 set table_hand {vt 0.3 n 1.2 kp 3e-4 l 5e-7 w 1e-6}
 
-proc within {value expected tolerance} {
-    if {abs($value - $expected) <= $tolerance} {
-        return within
-    }
-    return "[format %.4f $value] against [format %.4f $expected]"
-}
-
 # I = 12 uA into beta_D = 240 uA/V2 with n = 1.2 gives VOH - Vt = sqrt(0.12) = 0.34641 V
 test table1-hand-voh {VOH of a hand-worked point} -body {
     within [dict get [table1::levels 12e-6 4 2.4e-4 $table_hand] voh] 0.64641 1e-5
