@@ -1,4 +1,4 @@
-* group switching: 16 csl_inv_1 on one csl_bias against 16 sg13g2_inv_1, one edge each way
+* group switching: 16 csl_inv_1 on one csl_bias with its hold capacitors, driven by CSL gates and by kit cells, against 16 sg13g2_inv_1
 
 * Each state is held for 150 ns, many VBP time constants, and its last 10 ns give the
 * settled values. The charge window of 50 ns takes in the recovery of VBP.
@@ -12,16 +12,26 @@
 * tolerances resolve the edges while the 1 ns step carries the holds.
 .option method=gear reltol=1e-5 trtol=1
 
+* supplies of the three groups under test, of their biases, and of drivers and loads
 vgroup vgroup 0 {vdd}
+vgroupk vgroupk 0 {vdd}
 vcmos vcmos 0 {vdd}
 vddb vddb 0 {vdd}
 vddl vddl 0 {vdd}
 
-* bias of the group, on its own supply
+* one csl_bias and its three hold capacitors for each CSL group
 iref vddb vbn 10u
 xbias vbn vbp vddb 0 csl_bias
+xcap1 vbp vddb 0 csl_biascap
+xcap2 vbp vddb 0 csl_biascap
+xcap3 vbp vddb 0 csl_biascap
+irefk vddb vbnk 10u
+xbiask vbnk vbpk vddb 0 csl_bias
+xcapk1 vbpk vddb 0 csl_biascap
+xcapk2 vbpk vddb 0 csl_biascap
+xcapk3 vbpk vddb 0 csl_biascap
 
-* bias of the loads and of the level chain
+* bias of the drivers, the loads and the level chain
 irefl vddl vbnl 10u
 xbiasl vbnl vbpl vddl 0 csl_bias
 
@@ -30,19 +40,28 @@ xlevel1 0 high1 vbpl vddl 0 csl_inv_1
 xlevel2 high1 low vbpl vddl 0 csl_inv_1
 xlevel3 low high vbpl vddl 0 csl_inv_1
 
-* inputs
+* one edge each way, at CSL levels and at full swing; every gate under test has a driver of
+* its own kind, so its input falls at the rise edge and rises at the fall edge
 vedge edge 0 pwl(0 0 {rise} 0 {rise+100p} 1 {fall} 1 {fall+100p} 0)
 bin in 0 v = v(low) + (v(high) - v(low)) * v(edge)
 ecmos cin 0 edge 0 {vdd}
 
-* one gate of each group with its load
+* one gate of each group with its driver and its load
 .subckt csl_unit in vbp vgroup vbpl vddl
-xgate in y vbp vgroup 0 csl_inv_1
+xdrive in a vbpl vddl 0 csl_inv_1
+xgate a y vbp vgroup 0 csl_inv_1
 xload y z vbpl vddl 0 csl_inv_1
 cload y 0 2f
 .ends
-.subckt cmos_unit in vcmos vddl
-xgate y in vcmos 0 sg13g2_inv_1
+.subckt kit_unit cin vbp vgroup vbpl vddl
+xdrive a cin vddl 0 sg13g2_inv_1
+xgate a y vbp vgroup 0 csl_inv_1
+xload y z vbpl vddl 0 csl_inv_1
+cload y 0 2f
+.ends
+.subckt cmos_unit cin vcmos vddl
+xdrive a cin vddl 0 sg13g2_inv_1
+xgate y a vcmos 0 sg13g2_inv_1
 xload z y vddl 0 sg13g2_inv_1
 cload y 0 2f
 .ends
@@ -63,6 +82,23 @@ xcsl13 in vbp vgroup vbpl vddl csl_unit
 xcsl14 in vbp vgroup vbpl vddl csl_unit
 xcsl15 in vbp vgroup vbpl vddl csl_unit
 xcsl16 in vbp vgroup vbpl vddl csl_unit
+
+xkit1 cin vbpk vgroupk vbpl vddl kit_unit
+xkit2 cin vbpk vgroupk vbpl vddl kit_unit
+xkit3 cin vbpk vgroupk vbpl vddl kit_unit
+xkit4 cin vbpk vgroupk vbpl vddl kit_unit
+xkit5 cin vbpk vgroupk vbpl vddl kit_unit
+xkit6 cin vbpk vgroupk vbpl vddl kit_unit
+xkit7 cin vbpk vgroupk vbpl vddl kit_unit
+xkit8 cin vbpk vgroupk vbpl vddl kit_unit
+xkit9 cin vbpk vgroupk vbpl vddl kit_unit
+xkit10 cin vbpk vgroupk vbpl vddl kit_unit
+xkit11 cin vbpk vgroupk vbpl vddl kit_unit
+xkit12 cin vbpk vgroupk vbpl vddl kit_unit
+xkit13 cin vbpk vgroupk vbpl vddl kit_unit
+xkit14 cin vbpk vgroupk vbpl vddl kit_unit
+xkit15 cin vbpk vgroupk vbpl vddl kit_unit
+xkit16 cin vbpk vgroupk vbpl vddl kit_unit
 
 xcmos1 cin vcmos vddl cmos_unit
 xcmos2 cin vcmos vddl cmos_unit
@@ -90,45 +126,74 @@ foreach edge rise fall
   let start = $edge
   let settle_from = start + hold - 10n
   let settle_to = start + hold
+  let peak_to = start + 10n
 
-  * VBP kick
-  meas tran vbp_area integ v(vbp) from=$&settle_from to=$&settle_to
-  meas tran vbp_top max v(vbp) from=$&start to=$&settle_to
-  meas tran vbp_bottom min v(vbp) from=$&start to=$&settle_to
-  let vbp_settled = vbp_area / 10n
-  let above = vbp_top - vbp_settled
-  let below = vbp_bottom - vbp_settled
-  if abs(above) gt abs(below)
-    let kick = above * 1000
-  else
-    let kick = below * 1000
-  end
-  echo "vbp_kick_mv = $&kick"
-
-  * supply deviation over 1 ns windows
-  meas tran settled_charge integ i(vgroup) from=$&settle_from to=$&settle_to
-  let settled = settled_charge / 10n
-  let worst = 0
-  let count = 1
-  while count le 9
-    let window_from = start + count * 1n
-    let window_to = window_from + 1n
-    meas tran window_charge integ i(vgroup) from=$&window_from to=$&window_to
-    let deviation = (window_charge / 1n / settled - 1) * 100
-    if abs(deviation) gt abs(worst)
-      let worst = deviation
+  * each CSL group: VBP kick and the 1 ns window averages of its supply
+  * group 0 is driven by CSL gates, group 1 by kit cells
+  foreach group 0 1
+    if $group eq 0
+      let bias = v(vbp)
+      let supply = i(vgroup)
+    else
+      let bias = v(vbpk)
+      let supply = i(vgroupk)
     end
-    let count = count + 1
+
+    meas tran vbp_area integ bias from=$&settle_from to=$&settle_to
+    meas tran vbp_top max bias from=$&start to=$&settle_to
+    meas tran vbp_bottom min bias from=$&start to=$&settle_to
+    let vbp_settled = vbp_area / 10n
+    let above = vbp_top - vbp_settled
+    let below = vbp_bottom - vbp_settled
+    if abs(above) gt abs(below)
+      let kick = above * 1000
+    else
+      let kick = below * 1000
+    end
+
+    meas tran settled_charge integ supply from=$&settle_from to=$&settle_to
+    let settled = settled_charge / 10n
+    let worst = 0
+    let count = 1
+    while count le 9
+      let window_from = start + count * 1n
+      let window_to = window_from + 1n
+      meas tran window_charge integ supply from=$&window_from to=$&window_to
+      let deviation = (window_charge / 1n / settled - 1) * 100
+      if abs(deviation) gt abs(worst)
+        let worst = deviation
+      end
+      let count = count + 1
+    end
+
+    if $group eq 0
+      echo "vbp_kick_mv = $&kick"
+      echo "supply_dev_pct = $&worst"
+      let csl_settled = settled
+    else
+      echo "vbp_kick_kit_mv = $&kick"
+      echo "supply_dev_kit_pct = $&worst"
+    end
   end
-  echo "supply_dev_pct = $&worst"
+
+  * peak deviation of each supply from its settled value over the first 10 ns
+  meas tran csl_top max i(vgroup) from=$&start to=$&peak_to
+  meas tran csl_bottom min i(vgroup) from=$&start to=$&peak_to
+  meas tran cmos_settled_charge integ i(vcmos) from=$&settle_from to=$&settle_to
+  let cmos_settled = cmos_settled_charge / 10n
+  meas tran cmos_top max i(vcmos) from=$&start to=$&peak_to
+  meas tran cmos_bottom min i(vcmos) from=$&start to=$&peak_to
+  let csl_peak = max(abs(csl_top - csl_settled), abs(csl_bottom - csl_settled))
+  let cmos_peak = max(abs(cmos_top - cmos_settled), abs(cmos_bottom - cmos_settled))
+  let spike = cmos_peak / csl_peak
+  echo "spike_ratio = $&spike"
 
   * charge above the settled current
   let charge_to = start + window
-  meas tran cmos_settled_charge integ i(vcmos) from=$&settle_from to=$&settle_to
   meas tran csl_charge integ i(vgroup) from=$&start to=$&charge_to
   meas tran cmos_charge integ i(vcmos) from=$&start to=$&charge_to
-  let csl_excess = csl_charge - settled * window
-  let cmos_excess = cmos_charge - cmos_settled_charge / 10n * window
+  let csl_excess = csl_charge - csl_settled * window
+  let cmos_excess = cmos_charge - cmos_settled * window
   let ratio = cmos_excess / csl_excess
   echo "charge_ratio = $&ratio"
 end

@@ -18,19 +18,38 @@ proc near {values expected fraction} {
 set bench_group [file join $test_root benches group.sp]
 set group_stubs [file join $test_root tests cases group_stubs.sp]
 
-test group-kick {VBP moves -12 mV after the rising edge and +7 mV after the falling one, each from the settled value after it} -body {
+# Every gate under test has a driver of its own kind, so its input falls at the rise edge
+# and rises at the fall edge; each figure is printed for the rise edge first. The kicks
+# are 16 x 0.4375 uA and 16 x 0.75 uA (twice that from a kit cell's full swing) into 1 kohm,
+# each from the settled value after its edge.
+test group-kick {VBP of the CSL-driven group moves +7 mV at the rise edge and -12 mV at the fall edge} -body {
     rounded [bench-values $bench_group $group_stubs vbp_kick_mv]
-} -result {-12.00 7.00}
+} -result {7.00 -12.00}
 
-test group-supply {the supply current is 5% high after the rising edge and 3% low after the falling one, each against its settled value after that edge} -body {
+test group-kick-kit {VBP of the kit-driven group moves +7 mV and -24 mV} -body {
+    rounded [bench-values $bench_group $group_stubs vbp_kick_kit_mv]
+} -result {7.00 -24.00}
+
+# The 0.2 ns spikes end before the first window, 1 ns after the edge.
+test group-supply {the CSL-driven group draws 3% less after its inputs fall and 5% more after they rise} -body {
     rounded [bench-values $bench_group $group_stubs supply_dev_pct]
-} -result {5.00 -3.00}
+} -result {-3.00 5.00}
 
-# The static current of the csl_inv_1 stand-in changes at mid-swing, 45 ps into the rising
-# ramp and 55 ps into the falling one. A gate's excess charge is then 1.0018 fC after the
-# rise and -0.6622 fC after the fall, against 1.94 fC and 62.4 fC for sg13g2_inv_1.
-test group-charge {the kit group's excess charge over the CSL group's, rising edge first} -body {
-    near [bench-values $bench_group $group_stubs charge_ratio] {1.9365 -94.234} 0.01
+test group-supply-kit {the kit-driven group draws 3% less and 10% more} -body {
+    rounded [bench-values $bench_group $group_stubs supply_dev_kit_pct]
+} -result {-3.00 10.00}
+
+# Peaks from the settled current: the CSL group 16 x (0.3 + 1) uA = 20.8 uA and
+# 16 x (0.5 + 2) uA = 40 uA, the kit group 16 x 31.2 uA = 499.2 uA and 16 x 0.97 uA
+# = 15.52 uA, so the ratios are 24.0 and 0.388. Without the spikes they would be 104 and 1.94.
+test group-spike-ratio {the kit group's peak deviation over the CSL group's, each edge} -body {
+    near [bench-values $bench_group $group_stubs spike_ratio] {24.0 0.388} 0.01
+} -result near
+
+# Excess charge: the CSL group 16 x (0.3 uA x 2 ns + 1 uA x 0.2 ns) = 12.8 fC less and
+# 16 x (0.5 uA x 2 ns + 2 uA x 0.2 ns) = 22.4 fC more, the kit group 998.4 fC and 31.04 fC more.
+test group-charge {the kit group's excess charge over the CSL group's, rise edge first} -body {
+    near [bench-values $bench_group $group_stubs charge_ratio] {-78.0 1.3857} 0.01
 } -result near
 
 test group-no-cell {a deck whose kit cell is missing fails} -setup {

@@ -1,28 +1,39 @@
 * stand-ins for the cells of benches/group.sp, with known responses to an input edge
 
-* csl_inv_1 draws 10.4 uA with its input low and 9.7 uA with it high. For 2 ns after a
-* rising input it draws 5% more and sinks 0.75 uA from VBP. For 2 ns after a falling
-* input it draws 3% less and sources 0.4375 uA into VBP. With its input high it sinks
-* a steady 0.125 uA from VBP.
+* csl_inv_1 draws 10 uA in both states. For 2 ns after a rising input it draws 5% more,
+* twice that when the input swings past 0.9 V, and for the first 0.2 ns a further 2 uA.
+* For 2 ns after a falling input it draws 3% less, and for the first 0.2 ns 1 uA less
+* again. With its input high it sinks 0.125 uA from VBP, during the rising pulse 0.75 uA
+* more (twice that past 0.9 V), and during the falling pulse it sources 0.4375 uA.
 .subckt csl_inv_1 A Y VBP VDD VSS
 bout Y VSS v = 0.6 - 0.55 * max(0, min(1, (v(A, VSS) - 0.2) / 0.2))
 rout Y VSS 1meg
-* rel=0.5 makes the line set a breakpoint at each delayed corner of the input, so that
+* rel=0.5 makes each line set a breakpoint at each delayed corner of the input, so that
 * the end of a pulse is not stepped over
 ecopy copy VSS A VSS 1
 tdelay copy VSS late VSS z0=1k td=2n rel=0.5
 rlate late VSS 1k
-bsupply VDD VSS i = (v(A, VSS) > 0.3 ? 9.7u : 10.4u)
-+ * (1 + 0.05 * (v(A, VSS) > 0.3) * (v(late, VSS) < 0.3) - 0.03 * (v(A, VSS) < 0.3) * (v(late, VSS) > 0.3))
+tspike copy VSS early VSS z0=1k td=0.2n rel=0.5
+rearly early VSS 1k
+bswing swing VSS v = 1 + (v(A, VSS) > 0.9)
+rswing swing VSS 1meg
+bsupply VDD VSS i = 10u
++ + 0.5u * v(swing, VSS) * (v(A, VSS) > 0.3) * (v(late, VSS) < 0.3) + 2u * (v(A, VSS) > 0.3) * (v(early, VSS) < 0.3)
++ - 0.3u * (v(A, VSS) < 0.3) * (v(late, VSS) > 0.3) - 1u * (v(A, VSS) < 0.3) * (v(early, VSS) > 0.3)
 bkick VBP VSS i = 0.125u * (v(A, VSS) > 0.3)
-+ + 0.75u * (v(A, VSS) > 0.3) * (v(late, VSS) < 0.3) - 0.4375u * (v(A, VSS) < 0.3) * (v(late, VSS) > 0.3)
++ + 0.75u * v(swing, VSS) * (v(A, VSS) > 0.3) * (v(late, VSS) < 0.3) - 0.4375u * (v(A, VSS) < 0.3) * (v(late, VSS) > 0.3)
 .ends
 
-* 1 kohm on VBP turns the pulses of 16 gates into -12 mV and +7 mV
+* 1 kohm on VBP turns the pulses of 16 gates into +7 mV and -12 mV
 .subckt csl_bias VBN VBP VDD VSS
 rref VBN VSS 50k
 vref ref VSS 0.55
 rbias ref VBP 1k
+.ends
+
+* the hold capacitor: its share of VBP is in the csl_bias stand-in
+.subckt csl_biascap VBP VDD VSS
+rhold VBP VSS 1g
 .ends
 
 * sg13g2_inv_1 draws 0.1 uA, and for 2 ns after an input edge 0.97 uA more (rising)
