@@ -23,4 +23,5 @@ set cells {
     csl_inv_2 {inv {current 20e-6 gv 5.9 voh 0.60}}
     csl_inv_4 {inv {current 40e-6 gv 5.9 voh 0.60}}
     csl_bias {bias {}}
+    csl_biascap {cap {sites 64 fingers 6}}
 }

@@ -1,5 +1,6 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gen/build.tcl [--out DIR] [CELL ...]
 # ... gen/build.tcl [--out DIR] --name NAME --kind inv --current I --gv GV [--voh VOH]
+# ... gen/build.tcl [--out DIR] --name NAME --kind cap --sites N --fingers N
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 proc fail {message} {
@@ -22,25 +23,30 @@ proc parse_current {text} {
 proc jobs {args cells sizing} {
     set jobs {}
     if {[lindex $args 0] eq "--name"} {
-        set options [dict create --kind inv --gv "" --voh [dict get $sizing voh]]
+        set options [dict create --kind inv --voh [dict get $sizing voh]]
         foreach {key value} $args {
-            if {$key ni {--name --kind --current --gv --voh}} {
-                fail "unknown option $key, the options are --out --name --kind --current --gv --voh"
+            if {$key ni {--name --kind --current --gv --voh --sites --fingers}} {
+                fail "unknown option $key, the options are --out --name --kind --current --gv --voh --sites --fingers"
             }
             dict set options $key $value
         }
-        foreach key {--name --current --gv --voh} {
+        set kind [dict get $options --kind]
+        switch $kind {
+            inv {set needed {--name --current --gv --voh}}
+            cap {set needed {--name --sites --fingers}}
+            default {fail "--kind $kind is unknown, the kinds built from the command line are: inv, cap"}
+        }
+        foreach key $needed {
             if {![dict exists $options $key] || [dict get $options $key] eq ""} {
                 fail "$key is missing"
             }
         }
-        set kind [dict get $options --kind]
-        if {$kind ne "inv"} {
-            fail "--kind $kind is unknown, the kinds built from the command line are: inv"
-        }
         set name [dict get $options --name]
         if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
             fail "--name $name is not a cell name (lower case letters, digits and _)"
+        }
+        if {$kind eq "cap"} {
+            return [list $name cap [dict create sites [dict get $options --sites] fingers [dict get $options --fingers]]]
         }
         return [list $name inv [dict create current [parse_current [dict get $options --current]] \
             gv [dict get $options --gv] voh [dict get $options --voh]]]
@@ -70,6 +76,9 @@ proc draw {name kind parameters sizing} {
         }
         bias {
             set result [csl::bias $name $sizing]
+        }
+        cap {
+            set result [csl::cap $name [dict get $parameters sites] [dict get $parameters fingers] $sizing]
         }
         default {
             error "unknown generator $kind"

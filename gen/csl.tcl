@@ -470,3 +470,63 @@ proc csl::bias {name sizing} {
     set result [ports {VBN VBP VDD VSS}]
     return [dict merge $result [dict create sites $sites diode_fingers $diode_fingers]]
 }
+
+# VBP hold capacitor: pmos gates on VBP over the well, and nmos channels on VBP under
+# gates on VDD, each of nf fingers as long as the cell allows
+proc csl::cap {name sites nf sizing} {
+    set channel [begin]
+    set limit [spec::get max_sites]
+    if {![string is integer -strict $sites] || $sites < 1 || $sites > $limit} {
+        error "csl::cap $name: SITES = $sites is out of range, the cell must be a whole number of sites up to $limit"
+    }
+    if {![string is integer -strict $nf] || $nf < 1} {
+        error "csl::cap $name: FINGERS = $nf is out of range, it must be a whole number of at least 1"
+    }
+    set edge [r edge]
+    set width [expr {$sites * [spec::get site_width]}]
+
+    # the right end holds the drop from VDD to the nmos gate contact
+    set drop_x [expr {$width - 0.40}]
+    set m1_half 0.13
+    set activ_end [expr {$drop_x - 0.40}]
+    set space $devices::column_space
+    set span [expr {$activ_end - $edge + $space - 2 * $devices::end_space}]
+    set l [expr {floor(($span / $nf - $space) / 0.01 + 1e-9) * 0.01}]
+    # no finger shorter than those of the csl_bias capacitor
+    set least [dict get $sizing bias_cap l]
+    if {$l < $least} {
+        error "csl::cap $name: FINGERS = $nf and SITES = $sites are out of range together, the fingers would be [format %.2f $l] um long, under $least um"
+    }
+    set w_p [dict get $sizing unit_source w]
+    set w_n [dict get $channel nmos_max]
+
+    template::draw $sites
+
+    set xcp [devices::place XCP sg13_lv_pmos $edge [dict get $channel pmos_y0] $w_p $l $nf \
+        {d VDD g VBP s VDD b VDD}]
+    set xcn [devices::place XCN sg13_lv_nmos $edge [dict get $channel nmos_y0] $w_n $l $nf \
+        {d VBP g VDD s VBP b VSS}]
+
+    # pmos gates to the VBP pin
+    set vbp_x [spec::get vbp_track_x]
+    gate_bar $xcp {*}[dict get $channel pbar] [expr {$vbp_x - [r cont] / 2.0 - [r cont_poly_enclosure]}]
+    bias_pin VBP inout $vbp_x $channel
+
+    # nmos gates: the bar runs on past the Activ to a contact under the VDD drop
+    lassign [dict get $channel nbar] y0 y1
+    gate_bar $xcn $y0 $y1
+    rect poly [lindex [dict get $xcn gates] end 1] $y0 $drop_x $y1
+    poly_contact $drop_x [dict get $channel ncut] $m1_half
+    lassign [dict get $channel npad_m1] pad0 pad1
+    rect m1 [expr {$drop_x - $m1_half}] $pad0 [expr {$drop_x + $m1_half}] [lindex [spec::get vdd_rail_y] 0]
+
+    # pmos columns to VDD, nmos columns to the VBP strap
+    wire_columns $xcp $channel
+    set found [wire_columns $xcn $channel]
+    set half [expr {[r via1] / 2.0 + [r via1_m1_end]}]
+    strap [concat [dict get $found VBP] [expr {$vbp_x - $half}] [expr {$vbp_x + $half}]] $channel
+
+    rail_pins $sites
+    set result [ports {VBP VDD VSS}]
+    return [dict merge $result [dict create sites $sites l $l w_p $w_p w_n $w_n nf $nf]]
+}

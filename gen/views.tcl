@@ -60,6 +60,10 @@ proc views::verilog {name kind path} {
             puts $fd "    output VBP;"
             puts $fd "    input VBN;"
         }
+        cap {
+            puts $fd "module $name (VBP);"
+            puts $fd "    inout VBP;"
+        }
         default {
             error "views: no Verilog model for kind $kind"
         }

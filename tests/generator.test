@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 test generator-unknown-cell {an unknown cell stops the build and writes nothing} -body {
     build-cells unknown csl_inv_1 nocell
-} -result {1 {build: unknown cell nocell, the cells are: csl_inv_1, csl_inv_2, csl_inv_4, csl_bias} {}}
+} -result {1 {build: unknown cell nocell, the cells are: csl_inv_1, csl_inv_2, csl_inv_4, csl_bias, csl_biascap} {}}
 
 test generator-gv-below-one {Gv just below 1 is refused} -body {
     build-cells gv_low --name csl_inv_t --current 10u --gv 0.99
@@ -53,11 +53,29 @@ test generator-not-a-current {a current that is not a number is refused} -body {
     build-cells garbled --name csl_inv_t --current ten --gv 5
 } -result {1 {build: I = ten is not a current (for example 15u)} {}}
 
+# In 64 sites the Activ of the hold capacitor spans 29.42 um with its end spaces, so 21
+# fingers are 1.02 um long and 22 would be 0.95 um, under the 1 um of csl_bias's capacitor.
+test generator-cap-past-width {a hold capacitor one site past the limit is refused} -body {
+    build-cells cap_wide --name csl_cap_t --kind cap --sites 65 --fingers 6
+} -result {1 {build: csl::cap csl_cap_t: SITES = 65 is out of range, the cell must be a whole number of sites up to 64} {}}
+
+test generator-cap-short {one finger more than fits at 1 um is refused} -body {
+    build-cells cap_short --name csl_cap_t --kind cap --sites 64 --fingers 22
+} -result {1 {build: csl::cap csl_cap_t: FINGERS = 22 and SITES = 64 are out of range together, the fingers would be 0.95 um long, under 1.0 um} {}}
+
+test generator-cap-most {the most fingers that fit are drawn} -body {
+    build-cells cap_most --name csl_cap_t --kind cap --sites 64 --fingers 21
+} -result {0 {} {csl_cap_t.cdl csl_cap_t.gds csl_cap_t.lef csl_cap_t.v}}
+
+test generator-cap-garbled {a width that is not a number is refused} -body {
+    build-cells cap_garbled --name csl_cap_t --kind cap --sites wide --fingers 6
+} -result {1 {build: csl::cap csl_cap_t: SITES = wide is out of range, the cell must be a whole number of sites up to 64} {}}
+
 test generator-library {every library cell is drawn, with every view} -body {
     build-cells library
-} -result {0 {} {csl_bias.cdl csl_bias.gds csl_bias.lef csl_bias.v csl_inv_1.cdl csl_inv_1.gds csl_inv_1.lef csl_inv_1.v csl_inv_2.cdl csl_inv_2.gds csl_inv_2.lef csl_inv_2.v csl_inv_4.cdl csl_inv_4.gds csl_inv_4.lef csl_inv_4.v}}
+} -result {0 {} {csl_bias.cdl csl_bias.gds csl_bias.lef csl_bias.v csl_biascap.cdl csl_biascap.gds csl_biascap.lef csl_biascap.v csl_inv_1.cdl csl_inv_1.gds csl_inv_1.lef csl_inv_1.v csl_inv_2.cdl csl_inv_2.gds csl_inv_2.lef csl_inv_2.v csl_inv_4.cdl csl_inv_4.gds csl_inv_4.lef csl_inv_4.v}}
 
-foreach folder {unknown gv_low gv_one part_unit past_width at_width gv_wide voh_low voh_high voh_top voh_garbled garbled library} {
+foreach folder {unknown gv_low gv_one part_unit past_width at_width gv_wide voh_low voh_high voh_top voh_garbled garbled cap_wide cap_short cap_most cap_garbled library} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
 cleanupTests

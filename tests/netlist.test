@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set netlist_built [file join [temporaryDirectory] netlist]
-lassign [build-cells netlist csl_inv_1 csl_inv_2 csl_inv_4 csl_bias] netlist_status netlist_error
+lassign [build-cells netlist csl_inv_1 csl_inv_2 csl_inv_4 csl_bias csl_biascap] netlist_status netlist_error
 if {$netlist_status != 0} {
     error "netlist.test: the generator failed: $netlist_error"
 }
@@ -17,6 +17,10 @@ foreach cell {csl_inv_1 csl_inv_2 csl_inv_4} {
 
 test netlist-bias {the generated csl_bias matches cells/csl_bias.cdl} -body {
     compare-netlists [file join $netlist_built cdl csl_bias.cdl] [file join $test_root cells csl_bias.cdl] csl_bias
+} -result match
+
+test netlist-biascap {the generated csl_biascap matches cells/csl_biascap.cdl} -body {
+    compare-netlists [file join $netlist_built cdl csl_biascap.cdl] [file join $test_root cells csl_biascap.cdl] csl_biascap
 } -result match
 
 test netlist-width {a logic device 2% wider in the schematic is caught} -setup {

@@ -11,7 +11,7 @@ Every cell is drawn by Tcl procedures in Magic from the kit's device generators,
 | `make` | builds every cell of cells/cells.tcl into build/: GDS, CDL, LEF and Verilog |
 | `make test` | builds and extracts the cells, runs the tcltest suite (tests/all.tcl), fits sg13_lv_nmos afresh, checks the drive range and runs `signoff run signoff/sg13g2_csl.toml` |
 
-Other targets: `make cell NAME=csl_inv_x I=15u GV=3 VOH=0.6` draws a new inverter drive into build/cell (VOH is optional, 0.60 V by default), `make extract` writes the netlists that the tests simulate, `make fits` runs size/fit.tcl and copies its fits over size/fits/, `make views` copies the rebuilt LEF and Verilog over the committed ones, `make signoff` runs the sign-off alone, and `make levels RUN="..."` writes doc/levels.md, the worst level and margin of each cell, from the runs of the last sign-off.
+Other targets: `make cell NAME=csl_inv_x I=15u GV=3 VOH=0.6` draws a new inverter drive into build/cell (VOH is optional, 0.60 V by default), `make extract` writes the netlists that the tests simulate, `make fits` runs size/fit.tcl and copies its fits over size/fits/, `make views` copies the rebuilt LEF and Verilog over the committed ones, `make signoff` runs the sign-off alone, `make levels RUN="..."` writes doc/levels.md, the worst level and margin of each cell, from the runs of the last sign-off, and `make study` runs the group supply study of doc/group_study.md into build/study.
 
 An inverter is sized from its current I, the ratio Gv = beta_L / beta_D and a target VOH at tt, 27 C, through Table I of "Digital circuit techniques for mixed analog/digital circuits applications" (size/table1.tcl) with the fit of sg13_lv_nmos in size/fits/. The generator refuses a parameter out of range with a message that names it and its range.
 
@@ -23,8 +23,9 @@ An inverter is sized from its current I, the ratio Gv = beta_L / beta_D and a ta
 | csl_inv_2 | Y = !A | A, Y, VBP | 20 uA | 18 sites, 32.66 um2 |
 | csl_inv_4 | Y = !A | A, Y, VBP | 40 uA | 31 sites, 56.25 um2 |
 | csl_bias | reference mirror, IREF into VBN | VBN, VBP | mirrors IREF | 63 sites, 114.31 um2 |
+| csl_biascap | hold capacitor on VBP | VBP | none | 64 sites, 116.12 um2 |
 
-The sizes are those of the sign-off run recorded in doc/runtime.md, and doc/datasheet.md gives the levels, margins and devices of each cell. Every cell has VDD and VSS rails on Metal1. The bias pins VBP and VBN are Metal2 pins on vertical tracks at 0.24 um and 0.72 um from the cell's left edge. One csl_bias serves at most 16 units of 10 uA. The cells still pending, and every figure not yet met, are listed in signoff/pending.
+The sizes are those of the sign-off run recorded in doc/runtime.md, and doc/datasheet.md gives the levels, margins and devices of each cell. Every cell has VDD and VSS rails on Metal1. The bias pins VBP and VBN are Metal2 pins on vertical tracks at 0.24 um and 0.72 um from the cell's left edge. One csl_bias, with three csl_biascap on its VBP net, serves at most 16 units of 10 uA. The cells still pending, and every figure not yet met, are listed in signoff/pending.
 
 ## Tools
 

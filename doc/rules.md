@@ -31,6 +31,7 @@ after the first release.
 | rule | enforced by |
 |---|---|
 | one csl_bias serves at most 16 units of I0 (10 uA); csl2cmos_1 counts by its measured kick weight, not as one unit | tools/check_domains.tcl |
+| every csl_bias has three csl_biascap on its VBP net, placed beside it | tools/check_domains.tcl; rows group_supply and bias_kick are measured with them |
 | VBP and VBN connect only bias pins | tools/check_domains.tcl |
 | VBP and VBN are never buffered, resized or moved by the flow | dont_touch in block/ |
 | VBP and VBN are routed with a grounded shield or a wide spacing from CMOS nets, never at minimum spacing beside a clock | block/ routing rules, judged by the routed_bias_kick row on the extracted block |
@@ -43,4 +44,6 @@ that source conducting I0 in both states of its inputs: for csl2cmos_1, the firs
 second path that carries I0 while A is low. The settled current may change by at most 5% between
 states (rows supply_step and conv_supply_step), and the current of a group of 16 switching
 together, averaged over each 1 ns window from 1 ns to 10 ns after the edge, by at most 5% (row
-group_supply).
+group_supply). The group holds that limit only with the three csl_biascap of its bias: without
+them, VBP moves by up to 17 mV after a common edge and the group's current by up to 13.5%
+(doc/group_study.md).
