@@ -2,7 +2,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 CONFIG = signoff/sg13g2_csl.toml
 LOGS = build/logs
 
-.PHONY: all cells cell extract fits fresh-fits drives levels views test tests suite signoff run-signoff clean
+.PHONY: all cells cell extract fits fresh-fits drives levels study views test tests suite signoff run-signoff clean
 
 all: cells
 
@@ -49,6 +49,11 @@ levels:
 	    --cells $$(tclsh tools/cell_names.tcl --logic | paste -sd,) --rows $(LEVEL_ROWS) \
 	    --run "$${RUN:-the last signoff run}" > build/levels.md
 	mv build/levels.md doc/levels.md
+
+# benches/group.sp on the schematic variants of doc/group_study.md
+STUDY = today cap4x cap8x biascap diode16 driver driver_cap8x cascode cascode_well today_gates biascap_gates
+study:
+	python3 study/group/run.py --out build/study $(foreach variant,$(STUDY),study/group/$(variant).sp)
 
 # copy the rebuilt views over the committed ones
 views: cells

@@ -1,0 +1,15 @@
+* passive: the hold capacitor four times larger (76 fingers)
+.subckt csl_bias VBN VBP VDD VSS
+XMN0 VBN VBN VSS VSS sg13_lv_nmos w=1.98u l=2.5u ng=3
+XMN1 VBP VBN VSS VSS sg13_lv_nmos w=2.01u l=2.5u ng=3
+XMP0 VBP VBP VDD VDD sg13_lv_pmos w=2.4u l=1u ng=2
+XMP1 VDD VBP VDD VDD sg13_lv_pmos w=91.2u l=1u ng=76
+.ends
+.subckt csl_inv_1 A Y VBP VDD VSS
+XMP Y VBP VDD VDD sg13_lv_pmos w=2.4u l=1u ng=2
+XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
+XML Y A VSS VSS sg13_lv_nmos w=2.01u l=500n ng=3
+.ends
+.subckt csl_biascap VBP VDD VSS
+rnone VBP VDD 1t
+.ends

@@ -1,0 +1,62 @@
+* today, mixed group: 4 inverters, 4 NAND2, 4 NAND3 and 4 NOR2, no csl_biascap
+.subckt csl_bias VBN VBP VDD VSS
+XMN0 VBN VBN VSS VSS sg13_lv_nmos w=1.98u l=2.5u ng=3
+XMN1 VBP VBN VSS VSS sg13_lv_nmos w=2.01u l=2.5u ng=3
+XMP0 VBP VBP VDD VDD sg13_lv_pmos w=2.4u l=1u ng=2
+XMP1 VDD VBP VDD VDD sg13_lv_pmos w=22.8u l=1u ng=19
+.ends
+.subckt csl_inv_1 A Y VBP VDD VSS
+XMP Y VBP VDD VDD sg13_lv_pmos w=2.4u l=1u ng=2
+XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
+XML Y A VSS VSS sg13_lv_nmos w=2.01u l=500n ng=3
+.ends
+.subckt csl_biascap VBP VDD VSS
+rnone VBP VDD 1t
+.ends
+* schematic stand-ins for the gates not drawn yet: each series device is as wide as the
+* stack's depth times the inverter's ML, so that the stack keeps the inverter's beta
+.subckt csl_nand2_1 A B Y VBP VDD VSS
+XMP Y VBP VDD VDD sg13_lv_pmos w=2.4u l=1u ng=2
+XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
+XMLA Y A N1 VSS sg13_lv_nmos w=4.02u l=500n ng=6
+XMLB N1 B VSS VSS sg13_lv_nmos w=4.02u l=500n ng=6
+.ends
+.subckt csl_nand3_1 A B C Y VBP VDD VSS
+XMP Y VBP VDD VDD sg13_lv_pmos w=2.4u l=1u ng=2
+XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
+XMLA Y A N1 VSS sg13_lv_nmos w=6.03u l=500n ng=9
+XMLB N1 B N2 VSS sg13_lv_nmos w=6.03u l=500n ng=9
+XMLC N2 C VSS VSS sg13_lv_nmos w=6.03u l=500n ng=9
+.ends
+.subckt csl_nor2_1 A B Y VBP VDD VSS
+XMP Y VBP VDD VDD sg13_lv_pmos w=2.4u l=1u ng=2
+XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
+XMLA Y A VSS VSS sg13_lv_nmos w=2.01u l=500n ng=3
+XMLB Y B VSS VSS sg13_lv_nmos w=2.01u l=500n ng=3
+.ends
+* mixed units: every input of a gate follows its driver, which moves the output with the
+* most input charge
+.subckt csl_unit_inv in vbp vgroup vbpl vddl
+xdrive in a vbpl vddl 0 csl_inv_1
+xgate a y vbp vgroup 0 csl_inv_1
+xload y z vbpl vddl 0 csl_inv_1
+cload y 0 2f
+.ends
+.subckt csl_unit_nand2 in vbp vgroup vbpl vddl
+xdrive in a vbpl vddl 0 csl_inv_1
+xgate a a y vbp vgroup 0 csl_nand2_1
+xload y z vbpl vddl 0 csl_inv_1
+cload y 0 2f
+.ends
+.subckt csl_unit_nand3 in vbp vgroup vbpl vddl
+xdrive in a vbpl vddl 0 csl_inv_1
+xgate a a a y vbp vgroup 0 csl_nand3_1
+xload y z vbpl vddl 0 csl_inv_1
+cload y 0 2f
+.ends
+.subckt csl_unit_nor2 in vbp vgroup vbpl vddl
+xdrive in a vbpl vddl 0 csl_inv_1
+xgate a a y vbp vgroup 0 csl_nor2_1
+xload y z vbpl vddl 0 csl_inv_1
+cload y 0 2f
+.ends

@@ -1,0 +1,101 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set study [file join $test_root study group]
+
+# one call into study/group/run.py, with study set to its folder; gives its output, or its
+# error as a Tcl error
+proc study-call {code} {
+    global study
+    exec python3 -c "import sys; study = '$study'; sys.path.insert(0, study); import run\n$code" 2>@1
+}
+
+test study-vbc-gate {a gate line gets the vbc twin of its bias net} -body {
+    study-call {print(run.add_vbc("xload y z vbpl vddl 0 csl_inv_1"))}
+} -result {xload y z vbpl vbcl vddl 0 csl_inv_1}
+
+test study-vbc-unit {a unit header and a unit line get a twin for each bias net} -body {
+    study-call {
+print(run.add_vbc(".subckt csl_unit in vbp vgroup vbpl vddl"))
+print(run.add_vbc("xkit3 cin vbpk vgroupk vbpl vddl kit_unit"))}
+} -result ".subckt csl_unit in vbp vbc vgroup vbpl vbcl vddl\nxkit3 cin vbpk vbck vgroupk vbpl vbcl vddl kit_unit"
+
+test study-vbc-cap {the hold capacitor and other lines stay as they are} -body {
+    study-call {
+print(run.add_vbc("xcap1 vbp vddb 0 csl_biascap"))
+print(run.add_vbc("let bias = v(vbp)"))}
+} -result "xcap1 vbp vddb 0 csl_biascap\nlet bias = v(vbp)"
+
+test study-pins {the library's pins and the cascode's pins are told apart} -body {
+    study-call {
+print(run.has_vbc(open(study + "/today.sp").read()))
+print(run.has_vbc(open(study + "/cascode.sp").read()))}
+} -result "False\nTrue"
+
+test study-pins-other {a csl_inv_1 with other pins is refused} -body {
+    study-call {run.has_vbc(open(study + "/today.sp").read().replace("csl_inv_1 A Y VBP VDD VSS", "csl_inv_1 A Y VDD VSS"))}
+} -returnCodes error -match glob -result {*neither the library's nor the library's with VBC after VBP*}
+
+test study-no-cap {a variant without csl_biascap is refused} -body {
+    study-call {run.has_vbc(open(study + "/today.sp").read().replace(".subckt csl_biascap", ".subckt other"))}
+} -returnCodes error -match glob -result {*defines no subckt csl_biascap*}
+
+test study-worst-magnitude {the largest magnitude wins, in both orders} -body {
+    study-call {
+print(run.worst("supply_dev_pct", [4.9, -5.1]))
+print(run.worst("supply_dev_pct", [-5.1, 4.9]))
+print(run.worst("vbp_kick_mv", [3.0, -2.0]))}
+} -result "-5.1\n-5.1\n3.0"
+
+test study-worst-least {the least spike ratio wins, in both orders} -body {
+    study-call {
+print(run.worst("spike_ratio", [10.1, 9.9]))
+print(run.worst("spike_ratio", [9.9, 10.1]))}
+} -result "9.9\n9.9"
+
+test study-figures {every figure is read from the run's output} -body {
+    study-call {
+text = "\n".join("%s = %s" % (name, value) for name, value in zip(run.FIGURES, [4.5, -3, 2, 1, 12, 20.25]))
+print(sorted(run.figures(text, "here").items()))}
+} -result {[('bias_current_ua', [20.25]), ('spike_ratio', [12.0]), ('supply_dev_kit_pct', [-3.0]), ('supply_dev_pct', [4.5]), ('vbp_kick_kit_mv', [1.0]), ('vbp_kick_mv', [2.0])]}
+
+test study-figure-missing {a run that printed no spike ratio fails} -body {
+    study-call {
+text = "\n".join("%s = 1" % name for name in run.FIGURES if name != "spike_ratio")
+run.figures(text, "here")}
+} -returnCodes error -match glob -result {*here: no value printed for spike_ratio*}
+
+test study-figure-garbled {a figure that is not a number fails} -body {
+    study-call {
+text = "\n".join("%s = 1" % name for name in run.FIGURES) + "\nsupply_dev_pct = nan%"
+run.figures(text, "here")}
+} -returnCodes error -match glob -result {*supply_dev_pct = nan% is not a number*}
+
+test study-run-error {an ngspice error line fails the run} -body {
+    study-call {
+text = "\n".join("%s = 1" % name for name in run.FIGURES) + "\nError: measure window_charge failed"
+run.figures(text, "here")}
+} -returnCodes error -match glob -result {*ngspice reported: Error: measure window_charge failed*}
+
+test study-variant-missing {a variant file that does not exist fails} -body {
+    exec python3 [file join $study run.py] --out [file join [temporaryDirectory] study] \
+        [file join $study nosuch.sp] 2>@1
+} -returnCodes error -match glob -result {*nosuch.sp: file not found*}
+
+test study-point-unknown {a point outside the corners and temperatures is refused} -body {
+    exec python3 [file join $study run.py] --out [file join [temporaryDirectory] study] \
+        --point tt:85 [file join $study today.sp] 2>@1
+} -returnCodes error -match glob -result {*--point tt:85 is not one of tt or ss at -40, 27, 125, 150 C*}
+
+# Today's csl_bias draws IREF and its mirror leg, 10 uA x (1 + 2.01 / 1.98) = 20.15 uA by
+# hand; the mirror output sits 40 mV higher than its diode, which the 2% allows for.
+test study-bias-current {the reported bias current at tt, 27 C against the hand figure} -body {
+    set output [exec python3 [file join $study run.py] --out [file join [temporaryDirectory] study] \
+        --jobs 1 --point tt:27 [file join $study today.sp] 2>@1]
+    file delete -force [file join [temporaryDirectory] study]
+    set row [lindex [split [string trim $output] \n] end]
+    within [lindex [split $row |] end-1] 20.15 0.4
+} -result within
+
+cleanupTests

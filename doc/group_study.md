@@ -1,0 +1,123 @@
+# Group supply study
+
+When 16 gates on one csl_bias switch together, every output couples the charge of its source's
+gate-drain capacitance into VBP, and the kick on VBP moves all 16 sources at once. In the
+sign-off run of 4a99f80 the supply current of 16 extracted csl_inv_1 left its settled value by
+up to 10.5% in the 1 ns windows from 1 ns to 10 ns after the edge, against the 5% of row
+group_supply. This study compares circuits that act on every gate kind alike and chooses the
+fix that the library draws.
+
+## Method
+
+study/group/run.py runs benches/group.sp, the bench that signoff runs, on schematic netlists of
+csl_bias, csl_inv_1 and csl_biascap, at tt (1.2 V) and ss (1.08 V) and at -40, 27, 125 and 150 C.
+The bench drives 16 csl_inv_1 from 16 CSL inverters, 16 more csl_inv_1 on a second csl_bias from
+16 sg13g2_inv_1, and 16 sg13g2_inv_1 from 16 sg13g2_inv_1, each gate loaded by a like gate and
+2 fF. For a cascode variant, whose cells carry a second bias VBC, the runner gives every bias,
+gate and unit of the bench the VBC net of its own bias. The runner also feeds one more csl_bias
+from a supply of its own and reports its current. Each variant file in study/group/ is a
+complete schematic:
+
+| variant | circuit |
+|---|---|
+| today | csl_bias as drawn: PMOS diode of 2 unit fingers, hold capacitor of 19 fingers of 1.2 um by 1 um |
+| cap4x, cap8x | the hold capacitor made 4 and 8 times larger (76 and 152 fingers) |
+| biascap | csl_bias as drawn with three csl_biascap on VBP (the chosen circuit) |
+| diode16 | the PMOS diode and its NMOS mirror 16 times larger, carrying 160 uA, no capacitor |
+| driver | a push-pull buffer on VBP with a mirror gain of 16, following a quiet replica of the diode, with today's capacitor |
+| driver_cap8x | the same buffer with 152 capacitor fingers |
+| cascode | a PMOS cascode MC (2 fingers of 1.2 um by 0.2 um) between MP and Y on a second bias VBC, body at VDD, MP shortened to 0.5 um, 38 capacitor fingers on each of VBP and VBC, a 15 uA VBC leg |
+| cascode_well | the same with MC's body at its own source, which needs a separate n-well in every gate, and 14 and 24 capacitor fingers |
+
+The run below was made on commit abe1f99 with the bench of this change, by
+`python3 study/group/run.py --out build/study --jobs 6 study/group/*.sp` (variants listed one
+by one). Every figure is the worst over both corners, both edges and the four temperatures,
+the least for the spike ratio and the largest magnitude for the rest. The bias current is the
+largest over the same points. The gate area of the bias counts every MOS device of csl_bias
+and, for biascap, of its three csl_biascap. The cascode variants also change every gate: MP
+drops from 2.4 um2 to 1.2 um2 of gate and MC adds 0.48 um2.
+
+| variant | group_supply (%) | group_supply_kit (%) | bias_kick (mV) | bias_kick_kit (mV) | group_spike_ratio | bias current (uA) | MOS gate area of the bias (um2) |
+|---|---|---|---|---|---|---|---|
+| today | 11.59 | 10.84 | -16.75 | -18.09 | 16.17 | 20.25 | 35.2 |
+| cap4x | 5.35 | 5.18 | -7.54 | -7.95 | 25.09 | 20.25 | 103.6 |
+| cap8x | 3.06 | 2.97 | -4.12 | -4.26 | 30.81 | 20.25 | 194.8 |
+| biascap | 3.12 | 3.01 | -4.16 | -4.32 | 32.48 | 20.25 | 187.3 |
+| diode16 | 3.08 | -2.32 | -11.64 | -16.80 | 18.58 | 174.07 | 123.8 |
+| driver | 6.21 | -5.57 | -15.16 | -17.42 | 16.56 | 59.02 | 69.1 |
+| driver_cap8x | 2.75 | -2.50 | -4.11 | -4.52 | 30.74 | 59.02 | 228.3 |
+| cascode | -2.55 | -2.62 | -1.42 | -1.54 | 31.36 | 43.85 | 141.2 |
+| cascode_well | -3.15 | -3.24 | -3.88 | -4.62 | 82.25 | 43.47 | 95.6 |
+
+The charge that 16 outputs couple into VBP is fixed by the sources, so VBP moves by that
+charge over its capacitance and recovers at the rate that its driver's transconductance allows.
+With a capacitor alone the deviation falls as the capacitance grows: 11.6%, 5.4% and 3.1% for 1,
+4 and 8 times today's. The buffer at 39 uA more does little with today's capacitor, and with
+eight times the capacitor it gains 0.3% over the capacitor alone. The sizing runs of the buffer,
+which are not kept, found it ringing with periods of 3 to 4 ns when its gain was raised on a
+smaller capacitor. The larger diode helps the CSL-driven group but leaves a kick of 17 mV for
+the kit-driven one at more than eight times the bias current. The cascode keeps most of the
+output swing off VBP, and the charge that reaches VBC then sets the error.
+
+## Choice
+
+The library draws the passive circuit. csl_bias is unchanged, and every csl_bias gets three
+csl_biascap on its VBP net. csl_biascap is a 64-site cell holding a PMOS capacitor (gate on VBP,
+6 fingers of 1.2 um by 4.52 um) and an NMOS capacitor in the NMOS row (gate on VDD, channel on
+VBP, 6 fingers of 0.67 um by 4.52 um). The long fingers put 91% of the Activ's length under gate,
+against 72% for the 1 um fingers of csl_bias, and the NMOS half adds 18.2 um2 of gate to the
+32.5 um2 of the PMOS half. The gates and the sizing are unchanged, no bias pin is added,
+and the circuit acts alike for gates of every kind and every drive, because it only holds VBP.
+
+The cascode reaches 2.6% with three quarters of the capacitor area, but it costs 23.6 uA more in
+every bias (13% of the current of a domain of 16 units), a second bias pin on its own Metal2
+track in every cell, and a series PMOS stack with two gate nets in the 1.2 um PMOS row. It also
+has little headroom: MP and MC share the 0.41 V that ss leaves above VOH, and the sizing runs,
+which are not kept, put MC of cascode_well up to 0.12 V short of saturation at ss, 125 C and
+150 C. The active driver costs 39 uA and needs the same capacitor. The
+passive circuit costs area only.
+
+| domain of 16 units of I0 | today | chosen |
+|---|---|---|
+| bias cells | csl_bias, 114.31 um2 | csl_bias and three csl_biascap, 462.67 um2 |
+| bias area per unit of I0 | 7.14 um2 | 28.92 um2 |
+| area per unit of I0 with csl_inv_1 | 25.28 um2 | 47.06 um2 |
+| bias current, largest over the study's points | 20.25 uA | 20.25 uA |
+| power per unit of I0 at 1.2 V, with csl_inv_1 | 13.5 uW | 13.5 uW |
+
+## The chosen circuit on layout
+
+`signoff sim signoff/sg13g2_csl.toml group` on the extracted cells of this change:
+
+| row | tt | ss | limit |
+|---|---|---|---|
+| group_supply (%) | -2.70 to 2.94 | -3.00 to 4.61 | -5 to 5 |
+| group_supply_kit (%) | -2.71 to 2.41 | -3.04 to 2.86 | -5 to 5 |
+| bias_kick (mV) | -3.51 to 3.47 | -4.04 to 4.01 | -20 to 20 |
+| bias_kick_kit (mV) | -3.55 to 3.44 | -4.11 to 4.04 | -20 to 20 |
+| group_spike_ratio | 26.7 to 146 | 19.8 to 72.0 | at least 10 |
+
+Before the three csl_biascap were added to the bench, the same command on the same extracted
+gates gave group_supply from -10.17% to 13.52% and bias_kick from -16.68 mV to 14.90 mV at ss,
+and group_supply_kit up to 10.53%.
+
+The least margin is at ss and -40 C, after the inputs rise: 4.61% in the window from 1 ns to
+2 ns, against 2.8% in the later windows. The CSL drivers are slowest there, so the outputs of
+the group are still falling in the first window and add their own displacement current to the
+kick of VBP. The extracted cells add 0.22 fF of wiring between VBP and Y in each gate, where the
+poly bar of MP passes under the output strap.
+
+## Mixed gates
+
+NAND and NOR gates are not drawn yet. Schematic stand-ins (study/group/biascap_gates.sp and
+today_gates.sp), whose series devices are as wide as the stack's depth times the inverter's ML,
+replace the CSL-driven group by 4 inverters, 4 NAND2, 4 NAND3 and 4 NOR2, with every input of a
+gate on its driver. The same runner on commit abe1f99 with this change gave:
+
+| variant | mixed group supply (%) | mixed group kick (mV) |
+|---|---|---|
+| today_gates | 9.83 | 14.61 |
+| biascap_gates | 3.00 | 4.08 |
+
+Rows bias_kick_gates and group_supply_gates stay pending until the gates are drawn and this
+group runs on their layout.
