@@ -20,9 +20,10 @@ cell:
 	    < /dev/null > $(LOGS)/$(NAME).log 2>&1 || { grep -a '^build:' $(LOGS)/$(NAME).log || tail -20 $(LOGS)/$(NAME).log; exit 1; }
 	@grep -a '^built' $(LOGS)/$(NAME).log
 
-# the netlists that benches and tests simulate, from signoff's extraction
+# the netlists that benches and tests simulate, from signoff's extraction, with the kit's
+# sg13g2_inv_1 that the group bench sets against csl_inv_1
 extract: cells
-	@signoff extract $(CONFIG) $$(tclsh tools/cell_names.tcl) > $(LOGS)/extract.log 2>&1 || { tail -20 $(LOGS)/extract.log; exit 1; }
+	@signoff extract $(CONFIG) $$(tclsh tools/cell_names.tcl) sg13g2_inv_1 > $(LOGS)/extract.log 2>&1 || { tail -20 $(LOGS)/extract.log; exit 1; }
 	@grep -c '^wrote' $(LOGS)/extract.log | sed 's/$$/ cells extracted/'
 
 # fits of sg13_lv_nmos into build/fits, then over the committed ones

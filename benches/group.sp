@@ -1,8 +1,9 @@
 * group switching: 16 csl_inv_1 on one csl_bias with its hold capacitors, driven by CSL gates and by kit cells, against 16 sg13g2_inv_1
 
-* Each state is held for 150 ns, many VBP time constants, and its last 10 ns give the
-* settled values. The charge window of 50 ns takes in the recovery of VBP.
-.param hold=150n rise=5n fall={rise+hold} window=50n
+* VBP recovers with a time constant of 35 ns to 48 ns on its hold capacitors. Each state is
+* held for 300 ns and its last 10 ns give the settled values; the charge window of 250 ns
+* takes in five time constants.
+.param hold=300n rise=5n fall={rise+hold} window=250n
 .csparam hold={hold}
 .csparam rise={rise}
 .csparam fall={fall}
@@ -12,8 +13,11 @@
 * tolerances resolve the edges while the 1 ns step carries the holds.
 .option method=gear reltol=1e-5 trtol=1
 
-* supplies of the three groups under test, of their biases, and of drivers and loads
+* supplies of the three groups under test, of their biases, and of drivers and loads; the
+* bias of the CSL-driven group has a supply of its own, so that its current can be added to
+* the group's as on a shared rail
 vgroup vgroup 0 {vdd}
+vgroupb vgroupb 0 {vdd}
 vgroupk vgroupk 0 {vdd}
 vcmos vcmos 0 {vdd}
 vddb vddb 0 {vdd}
@@ -21,10 +25,10 @@ vddl vddl 0 {vdd}
 
 * one csl_bias and its three hold capacitors for each CSL group
 iref vddb vbn 10u
-xbias vbn vbp vddb 0 csl_bias
-xcap1 vbp vddb 0 csl_biascap
-xcap2 vbp vddb 0 csl_biascap
-xcap3 vbp vddb 0 csl_biascap
+xbias vbn vbp vgroupb 0 csl_bias
+xcap1 vbp vgroupb 0 csl_biascap
+xcap2 vbp vgroupb 0 csl_biascap
+xcap3 vbp vgroupb 0 csl_biascap
 irefk vddb vbnk 10u
 xbiask vbnk vbpk vddb 0 csl_bias
 xcapk1 vbpk vddb 0 csl_biascap
@@ -128,15 +132,19 @@ foreach edge rise fall
   let settle_to = start + hold
   let peak_to = start + 10n
 
-  * each CSL group: VBP kick and the 1 ns window averages of its supply
-  * group 0 is driven by CSL gates, group 1 by kit cells
-  foreach group 0 1
-    if $group eq 0
-      let bias = v(vbp)
-      let supply = i(vgroup)
-    else
+  * each CSL group: VBP kick, the 1 ns window averages of its supply and its peak over the
+  * first 10 ns; group 0 is driven by CSL gates, group 1 by kit cells, and group 2 is group 0
+  * with its bias and hold capacitors on the same rail
+  foreach group 0 1 2
+    if $group eq 1
       let bias = v(vbpk)
       let supply = i(vgroupk)
+    else
+      let bias = v(vbp)
+      let supply = i(vgroup)
+    end
+    if $group eq 2
+      let supply = i(vgroup) + i(vgroupb)
     end
 
     meas tran vbp_area integ bias from=$&settle_from to=$&settle_to
@@ -166,27 +174,36 @@ foreach edge rise fall
       let count = count + 1
     end
 
+    meas tran top max supply from=$&start to=$&peak_to
+    meas tran bottom min supply from=$&start to=$&peak_to
+    let peak = max(abs(top - settled), abs(bottom - settled))
+
     if $group eq 0
       echo "vbp_kick_mv = $&kick"
       echo "supply_dev_pct = $&worst"
       let csl_settled = settled
-    else
+      let csl_peak = peak
+    end
+    if $group eq 1
       echo "vbp_kick_kit_mv = $&kick"
       echo "supply_dev_kit_pct = $&worst"
     end
+    if $group eq 2
+      echo "supply_dev_rail_pct = $&worst"
+      let rail_peak = peak
+    end
   end
 
-  * peak deviation of each supply from its settled value over the first 10 ns
-  meas tran csl_top max i(vgroup) from=$&start to=$&peak_to
-  meas tran csl_bottom min i(vgroup) from=$&start to=$&peak_to
+  * peak deviation of the kit group's supply, over each CSL peak
   meas tran cmos_settled_charge integ i(vcmos) from=$&settle_from to=$&settle_to
   let cmos_settled = cmos_settled_charge / 10n
   meas tran cmos_top max i(vcmos) from=$&start to=$&peak_to
   meas tran cmos_bottom min i(vcmos) from=$&start to=$&peak_to
-  let csl_peak = max(abs(csl_top - csl_settled), abs(csl_bottom - csl_settled))
   let cmos_peak = max(abs(cmos_top - cmos_settled), abs(cmos_bottom - cmos_settled))
   let spike = cmos_peak / csl_peak
   echo "spike_ratio = $&spike"
+  let spike = cmos_peak / rail_peak
+  echo "spike_ratio_rail = $&spike"
 
   * charge above the settled current
   let charge_to = start + window

@@ -2,12 +2,15 @@ Design review findings
 ======================
 
 The plan of the library was reviewed before any cell was drawn (findings R1 to R9), and a second
-review of the plan and the specification followed (cases C1 to C5). Each finding is listed with the
+review of the plan and the specification followed (cases C1 to C5). The fix of the group supply
+was reviewed twice: the plan's amendment (A1 to A4) and the circuit that the library draws (B1
+to B5). Each finding is listed with the
 case that fails, its severity, the fix or the reason for none, and the test or run that covers it.
 Where that test is not built yet, the table says so, and the item stands in signoff/pending.
 
 Runs named below: *signoff run* is ``signoff run signoff/sg13g2_csl.toml`` as CI runs it on a clean
-clone (recorded in doc/runtime.md); *drives run* is ``make drives``; *tests* is ``tclsh tests/all.tcl``.
+clone (recorded in doc/runtime.md); *drives run* is ``make drives``; *tests* is ``tclsh tests/all.tcl``;
+*study run* is ``make study`` (doc/group_study.md).
 
 First review
 ------------
@@ -154,8 +157,8 @@ as each bench is built.
        minimum of 10. The circuit fix (a lower VBP impedance, or fewer units for each csl_bias) is
        open: no capacitor of the study meets the row.
      - Rows group_supply and spike_ratio are in the specification. benches/group.sp measures
-       group_supply on the extracted cells (signoff run): it is missed, from 6.5% to 8.7% at tt and
-       from 7.2% to 10.3% at ss, and stands in signoff/pending. The group charge over 50 ns is
+       group_supply on the extracted cells (signoff run). It was missed until every csl_bias got
+       three csl_biascap (B1 to B5 below) and is now met. The group charge over 50 ns is
        about that of 16 sg13g2_inv_1 (ratio 1.0 to 1.1 on the edge that charges the CMOS
        outputs, at tt), so the recovery of VBP, not the edge itself, dominates. The noise bench
        for spike_ratio is pending.
@@ -193,3 +196,109 @@ as each bench is built.
        the CMOS nets beside them switching.
      - Not built yet: the routed block and its bias bench are pending (``routed``,
        ``routed_bias_kick``, ``library:domains:bias_routing``).
+
+Group supply fix
+----------------
+
+A1 to A4 are the findings of the review of the plan's amendment, which proposed a PMOS
+capacitor in every gate from A to VBP. The study of doc/group_study.md then compared circuits
+that act on VBP or on the source, and the library draws the passive one: csl_bias unchanged, with
+three csl_biascap (64 sites each, PMOS and NMOS capacitors of 4.52 um fingers) on its VBP net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A1
+     - 16 csl_inv_1 fed by kit cells: their 1.2 V input swing over-corrects a neutraliser sized
+       for a CSL swing, about 10% deviation and a 27 mV to 34 mV kick.
+     - blocker
+     - No neutraliser. The hold capacitors act on VBP whatever drives the gates, and the
+       kit-driven group has rows of its own.
+     - Rows group_supply_kit and bias_kick_kit on the extracted cells (signoff run): met, at most
+       3.04% and 4.11 mV.
+   * - A2
+     - NAND and NOR outputs move for one input or for all, so no neutraliser size passes (at best
+       5.2% at ss for nand2, 6.9% for nand3).
+     - blocker
+     - The hold capacitors act on VBP for every gate kind.
+     - Study run: a schematic mixed group of 4 inverters, 4 NAND2, 4 NAND3 and 4 NOR2 deviated
+       by 3.00% and kicked VBP by 4.08 mV. Rows bias_kick_gates and group_supply_gates stay
+       pending until the gates are drawn.
+   * - A3
+     - A csl2cmos first stage that swings rail to rail couples at least 3.4 times a gate's charge
+       into VBP.
+     - blocker for the converter
+     - The converter's first stage steers I0 between two branches (doc/rules.md).
+     - Not built yet: csl2cmos_1 and rows bias_kick_conv, bias_kick_mixed and group_supply_conv
+       are pending.
+   * - A4
+     - One figure for several groups lets a group that is never simulated pass.
+     - major
+     - benches/group.sp prints each group's figures under their own names, and a figure that is
+       not printed fails its row.
+     - Signoff run: the _gates, _conv and _mixed figures are reported as not measured and stand
+       in signoff/pending; tests/group.test checks every figure that the bench prints against
+       stand-ins with hand-worked values.
+
+One reviewer, given the requirements and the chosen circuit, worked the cases B1 to B5 with
+schematic ngspice runs that are not kept. The numbers in the failing cases are the reviewer's;
+the last column names what this project ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - Nothing makes a user place the three capacitors. With two, 16 csl_inv_1 deviated by 4.15%
+       at ss, -40 C (schematic), about 4.9% when scaled to the extracted cells; with one, 6.11%;
+       with none, 11.56%.
+     - major
+     - doc/rules.md requires three csl_biascap on the VBP net of every csl_bias, and
+       tools/check_domains.tcl will count them. The group bench places them.
+     - Planted fault ``biascap_missing`` (two of the three capacitors dropped from the bench) must
+       fail row group_supply (signoff run). The count in tools/check_domains.tcl is not written
+       yet (pending row ``library:domains:bias_routing`` and the domain rows).
+   * - B2
+     - The bench feeds csl_bias and its capacitors from their own supply, so the charge that the
+       outputs couple into VBP returns through the capacitors' VDD pins and is not seen. On one
+       rail with the gates, the spike ratio at ss, -40 C fell from 31.1 to 11.8 (schematic).
+     - major
+     - Not fixed: the charge is set by each source's gate-drain capacitance and reaches the rail
+       through whatever holds VBP, so no circuit of the study removes it. The rows judge the
+       gates' own supply, as the bench did before; the shared rail is reported beside them.
+     - benches/group.sp prints supply_dev_rail_pct and spike_ratio_rail. tests/group_rail.test
+       runs the extracted cells at ss, -40 C: 6.65% and a ratio of 9.29 on the shared rail, two
+       listed misses (``group-rail-supply``, ``group-rail-spike``).
+   * - B3
+     - VBP now recovers with a time constant of 34 ns to 48 ns, so the 50 ns charge window of
+       group_charge took in only 62% to 75% of the excess charge.
+     - minor
+     - Holds of 300 ns and a charge window of 250 ns, five time constants.
+     - benches/group.sp; tests/group.test checks the charge ratio against stand-ins.
+   * - B4
+     - After power-up, a gate's current settles within 1% in 215 ns to 275 ns instead of 62 ns to
+       78 ns. No row covers it.
+     - minor
+     - Stated in the datasheet.
+     - benches/bias.sp prints startup_ns_caps and startup_ns_bare at every corner and
+       temperature (signoff run); tests/bench.test checks both against a stand-in with a known
+       time constant.
+   * - B5
+     - The three capacitors take 348 um2 per csl_bias whatever the number of units it serves: 21.8
+       um2 for each of 16 units, 87 um2 for each of 4.
+     - minor
+     - Stated in the datasheet. A smaller domain could carry fewer capacitors, which was not
+       simulated, so the rule asks for three.
+     - doc/datasheet.md, Group supply.
+

@@ -13,6 +13,11 @@ test bench-bias-levels {the levels printed are those of the gate in each state} 
     rounded [concat [bench-values $bench_bias $bench_stubs voh_v] [bench-values $bench_bias $bench_stubs vol_v]]
 } -result {0.60 0.05}
 
+test bench-bias-startup {the settling time after power-up, with the three capacitors and bare} -body {
+    within [concat [bench-values $bench_bias $bench_stubs startup_ns_caps] \
+        [bench-values $bench_bias $bench_stubs startup_ns_bare]] {465.5 51.05} 2
+} -result within
+
 test bench-bias-no-cell {a deck whose cells are missing fails} -setup {
     set lacking [edited-copy $bench_stubs lacking.sp {^\.subckt csl_bias.*$} {.subckt other VBN VBP VDD VSS}]
 } -body {

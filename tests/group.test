@@ -39,11 +39,22 @@ test group-supply-kit {the kit-driven group draws 3% less and 10% more} -body {
     rounded [bench-values $bench_group $group_stubs supply_dev_kit_pct]
 } -result {-3.00 10.00}
 
+# On the shared rail the bias adds 20 uA to the settled 160 uA, and 10 uA more while VBP is
+# 12 mV low after the inputs rise: -4.8 uA / 180 uA = -2.667% and (8 + 10) uA / 180 uA = 10%.
+test group-supply-rail {the CSL-driven group with its bias on the same rail} -body {
+    near [bench-values $bench_group $group_stubs supply_dev_rail_pct] {-2.6667 10.0} 0.01
+} -result near
+
 # Peaks from the settled current: the CSL group 16 x (0.3 + 1) uA = 20.8 uA and
 # 16 x (0.5 + 2) uA = 40 uA, the kit group 16 x 31.2 uA = 499.2 uA and 16 x 0.97 uA
 # = 15.52 uA, so the ratios are 24.0 and 0.388. Without the spikes they would be 104 and 1.94.
 test group-spike-ratio {the kit group's peak deviation over the CSL group's, each edge} -body {
     near [bench-values $bench_group $group_stubs spike_ratio] {24.0 0.388} 0.01
+} -result near
+
+# On the shared rail the fall edge's peak is 40 uA + 10 uA from the bias: 15.52 / 50 = 0.3104.
+test group-spike-ratio-rail {the same ratio with the CSL group's bias on its rail} -body {
+    near [bench-values $bench_group $group_stubs spike_ratio_rail] {24.0 0.3104} 0.01
 } -result near
 
 # Excess charge: the CSL group 16 x (0.3 uA x 2 ns + 1 uA x 0.2 ns) = 12.8 fC less and

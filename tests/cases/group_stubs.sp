@@ -24,11 +24,13 @@ bkick VBP VSS i = 0.125u * (v(A, VSS) > 0.3)
 + + 0.75u * v(swing, VSS) * (v(A, VSS) > 0.3) * (v(late, VSS) < 0.3) - 0.4375u * (v(A, VSS) < 0.3) * (v(late, VSS) > 0.3)
 .ends
 
-* 1 kohm on VBP turns the pulses of 16 gates into +7 mV and -12 mV
+* 1 kohm on VBP turns the pulses of 16 gates into +7 mV and -12 mV. The bias draws 20 uA
+* from VDD, and 10 uA more while VBP is below 0.545 V.
 .subckt csl_bias VBN VBP VDD VSS
 rref VBN VSS 50k
 vref ref VSS 0.55
 rbias ref VBP 1k
+bsupply VDD VSS i = 20u + 10u * (v(VBP, VSS) < 0.545)
 .ends
 
 * the hold capacitor: its share of VBP is in the csl_bias stand-in

@@ -8,12 +8,13 @@
 | csl_inv_2 | Y = !A | 2 I0 = 20 uA | 18 sites (8.64 um) | 32.66 um2 | sg13g2_inv_2, 4 sites, 7.26 um2 | 4.5 |
 | csl_inv_4 | Y = !A | 4 I0 = 40 uA | 31 sites (14.88 um) | 56.25 um2 | sg13g2_inv_4, 6 sites, 10.89 um2 | 5.2 |
 | csl_bias | IREF into VBN, VBP out | mirrors IREF | 63 sites (30.24 um) | 114.31 um2 | none | |
+| csl_biascap | hold capacitor on VBP | none | 64 sites (30.72 um) | 116.12 um2 | none | |
 
 Every cell is 3.78 um high, on the kit's CoreSite, with VDD and VSS rails on Metal1 and the kit's
 tap strips under both rails, so no tap cell is needed. An inverter draws its bias current in
 both states, so its static power is I times VDD: 12 uW, 24 uW and 48 uW at tt (1.2 V). The
-kit's inverters draw leakage only. One csl_bias serves 16 units of I0, which adds 7.1 um2 to
-each unit. The widths of csl_inv_2 and csl_inv_4 are set by the NMOS row, where ML is drawn in
+kit's inverters draw leakage only. One csl_bias with its three csl_biascap serves 16 units of
+I0, which adds 28.9 um2 to each unit (see Group supply). The widths of csl_inv_2 and csl_inv_4 are set by the NMOS row, where ML is drawn in
 6 and 12 fingers.
 
 ## Pins
@@ -25,6 +26,7 @@ each unit. The widths of csl_inv_2 and csl_inv_4 are set by the NMOS row, where 
 | csl_inv_1, csl_inv_2, csl_inv_4 | VBP | Metal2, track at x = 0.24 um | input | bias |
 | csl_bias | VBN | Metal2, track at x = 0.72 um | input | reference current, 10 uA |
 | csl_bias | VBP | Metal2, track at x = 0.24 um | output | bias |
+| csl_biascap | VBP | Metal2, track at x = 0.24 um | inout | bias |
 
 ## Devices
 
@@ -43,10 +45,32 @@ each unit. The widths of csl_inv_2 and csl_inv_4 are set by the NMOS row, where 
 | csl_bias | MN1 | NMOS mirror into VBP | 2.01 | 2.5 | 3 |
 | csl_bias | MP0 | PMOS diode on VBP | 2.4 | 1.0 | 2 unit fingers |
 | csl_bias | MP1 | MOS capacitor, VBP to VDD | 22.8 | 1.0 | 19 |
+| csl_biascap | XCP | PMOS capacitor, gate on VBP, channel on VDD | 7.2 | 4.52 | 6 |
+| csl_biascap | XCN | NMOS capacitor, gate on VDD, channel on VBP | 4.02 | 4.52 | 6 |
 
 A unit finger is 1.2 um by 1 um and carries 5 uA. Every current source is a whole number of unit
 fingers, so its ratio to the csl_bias diode is exact. The mirror output MN1 is 1.5% wider than
 MN0, which centres the systematic error of the PMOS mirror between tt and ss.
+
+## Group supply
+
+When many gates on one csl_bias switch together, each output couples the charge of its source's
+gate-drain capacitance into VBP, and the kick on VBP moves every source at once. The library
+holds VBP with capacitance: every csl_bias gets three csl_biascap on its VBP net, placed beside
+it. With them, 16 csl_inv_1 switching together keep their supply current within the 5% of row
+group_supply, whether CSL gates or kit cells drive them. doc/group_study.md compares this
+circuit with a VBP driver, a larger diode and a PMOS cascode, and gives the reasons for the
+choice. The capacitor costs area only:
+
+| cost per unit of I0, domain of 16 units | csl_bias alone (before) | csl_bias and three csl_biascap |
+|---|---|---|
+| bias area | 7.14 um2 | 28.92 um2 |
+| area with csl_inv_1 | 25.28 um2 | 47.06 um2 |
+| bias current | 1.27 uA | 1.27 uA |
+| power with csl_inv_1, at 1.2 V | 13.5 uW | 13.5 uW |
+
+The bias current is the largest of csl_bias over tt and ss and the four temperatures in the
+study's run, 20.25 uA, shared by 16 units.
 
 ## Sizing
 
