@@ -228,7 +228,7 @@ three csl_biascap (64 sites each, PMOS and NMOS capacitors of 4.52 um fingers) o
      - blocker
      - The hold capacitors act on VBP for every gate kind.
      - Study run: a schematic mixed group of 4 inverters, 4 NAND2, 4 NAND3 and 4 NOR2 deviated
-       by 3.00% and kicked VBP by 4.08 mV. Rows bias_kick_gates and group_supply_gates stay
+       by 3.08% and kicked VBP by 4.25 mV. Rows bias_kick_gates and group_supply_gates stay
        pending until the gates are drawn.
    * - A3
      - A csl2cmos first stage that swings rail to rail couples at least 3.4 times a gate's charge

@@ -37,7 +37,7 @@ The sizes are those of the sign-off run recorded in doc/runtime.md, and doc/data
 | ngspice | benches, the fits of size/fit.tcl and the tests |
 | KLayout, with its Python module in $PYTHON_EXE | reads the template from the kit (tools/read_template.py) |
 | Tcl 8.6 with tcllib and tcltest | generator support and the test suite |
-| python3 (3.11 or newer) | reads the specification through tomllib |
+| python3 (3.11 or newer) | reads the specification through tomllib, and runs the group study (study/group/run.py) |
 | matplotlib, from PyPI | draws doc/transfer.png (tools/plot_transfer.py); CI does not use it |
 | `signoff` | the project's sign-off |
 

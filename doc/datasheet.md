@@ -127,7 +127,7 @@ below.
 ## Measured rows
 
 Figures from the benches on the extracted cells, at tt (1.2 V) and ss (1.08 V), each at -40,
-27, 125 and 150 C, in the signoff run of CI on a clean clone of commit 4a99f80 (doc/runtime.md).
+27, 125 and 150 C, in the signoff run of CI on a clean clone of commit 5370e59 (doc/runtime.md).
 The mismatch rows run 30 seeded samples at tt at each temperature. Each level and margin row
 measures csl_inv_1, csl_inv_2 and csl_inv_4, each driven by a like gate and loading a like gate,
 with csl_bias on a supply of its own. doc/levels.md, written by tools/worst.tcl from the same
@@ -146,9 +146,12 @@ falls.
 | nml_mismatch (V) | at least 0.06 | 0.188 to 0.345 | not run | met |
 | voh_table1 (%) | reported | -0.23 to 1.74 | -2.25 to -0.45 | stretch |
 | bias_accuracy (%) | -5 to 5 | 1.91 to 4.81 | -4.08 to -0.23 | met |
-| bias_kick (mV) | -20 to 20 | -14.6 to 12.8 | -17.3 to 14.9 | met |
-| group_supply (%) | -5 to 5 | -8.9 to 8.9 | -10.1 to 10.5 | missed, pending |
-| group_charge | reported | -1.07 to -0.03 | -0.87 to -0.02 | stretch |
+| bias_kick (mV) | -20 to 20 | -3.64 to 3.55 | -4.33 to 4.20 | met |
+| bias_kick_kit (mV) | -20 to 20 | -3.72 to 3.57 | -4.43 to 4.22 | met |
+| group_supply (%) | -5 to 5 | -2.74 to 3.01 | -3.04 to 4.69 | met |
+| group_supply_kit (%) | -5 to 5 | -2.75 to 2.48 | -3.09 to 2.94 | met |
+| group_spike_ratio | at least 10 | 26.6 to 147 | 19.7 to 72.5 | met |
+| group_charge | reported | -1.07 to -0.04 | -0.89 to -0.02 | stretch |
 
 ![Transfer curves of csl_inv_1](transfer.png)
 
@@ -159,6 +162,16 @@ least at -40 C and the low one at 150 C.
 csl_inv_1 and csl_inv_2 have the same levels, since every device of csl_inv_2 is exactly twice
 that of csl_inv_1. The supply step is the change of the settled current from the high to the
 low output state: in the low state MP sees more drain-source voltage and carries more current.
-group_charge is the excess charge of 16 sg13g2_inv_1 over that of 16 csl_inv_1 over 50 ns after
-the edge, signed. Every other row of the specification is pending, as listed in
+The group rows run 16 csl_inv_1 on one csl_bias with its three csl_biascap, driven by CSL
+inverters (group_supply, bias_kick) or by sg13g2_inv_1 (the _kit rows), against 16 sg13g2_inv_1
+driven by sg13g2_inv_1, each gate loaded by a like gate and 2 fF. The rows judge the gates' own
+supply, with the bias on a supply of its own. On a rail shared with the bias and its capacitors,
+which return the charge that the outputs couple into VBP, the same run gave up to 3.85% at tt
+and 6.65% at ss, -40 C, and a spike ratio of 12.2 at tt and 9.29 at ss, -40 C (two listed misses
+of tests/group_rail.test). group_charge is the excess charge of 16 sg13g2_inv_1 over that of 16
+csl_inv_1 over 250 ns after the edge, signed.
+
+After the supply ramps up in 10 ns, a gate's current settles within 1% in 182 ns to 235 ns with
+the three csl_biascap on its bias, against 28 ns to 35 ns for a csl_bias alone (benches/bias.sp,
+same run, over tt and ss and the four temperatures). Every other row of the specification is pending, as listed in
 signoff/pending.

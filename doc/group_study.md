@@ -29,9 +29,8 @@ complete schematic:
 | cascode | a PMOS cascode MC (2 fingers of 1.2 um by 0.2 um) between MP and Y on a second bias VBC, body at VDD, MP shortened to 0.5 um, 38 capacitor fingers on each of VBP and VBC, a 15 uA VBC leg |
 | cascode_well | the same with MC's body at its own source, which needs a separate n-well in every gate, and 14 and 24 capacitor fingers |
 
-The run below was made on commit abe1f99 with the bench of this change, by
-`python3 study/group/run.py --out build/study --jobs 6 study/group/*.sp` (variants listed one
-by one). Every figure is the worst over both corners, both edges and the four temperatures,
+The run below is `make study` on commit 5370e59, which runs every variant file named in the
+Makefile. Every figure is the worst over both corners, both edges and the four temperatures,
 the least for the spike ratio and the largest magnitude for the rest. The bias current is the
 largest over the same points. The gate area of the bias counts every MOS device of csl_bias
 and, for biascap, of its three csl_biascap. The cascode variants also change every gate: MP
@@ -40,24 +39,25 @@ drops from 2.4 um2 to 1.2 um2 of gate and MC adds 0.48 um2.
 | variant | group_supply (%) | group_supply_kit (%) | bias_kick (mV) | bias_kick_kit (mV) | group_spike_ratio | bias current (uA) | MOS gate area of the bias (um2) |
 |---|---|---|---|---|---|---|---|
 | today | 11.59 | 10.84 | -16.75 | -18.09 | 16.17 | 20.25 | 35.2 |
-| cap4x | 5.35 | 5.18 | -7.54 | -7.95 | 25.09 | 20.25 | 103.6 |
-| cap8x | 3.06 | 2.97 | -4.12 | -4.26 | 30.81 | 20.25 | 194.8 |
-| biascap | 3.12 | 3.01 | -4.16 | -4.32 | 32.48 | 20.25 | 187.3 |
+| cap4x | 5.36 | 5.18 | -7.59 | -8.00 | 25.09 | 20.25 | 103.6 |
+| cap8x | 3.14 | 3.05 | -4.39 | -4.58 | 30.69 | 20.25 | 194.8 |
+| biascap | 3.20 | 3.08 | -4.41 | -4.62 | 32.27 | 20.25 | 187.3 |
 | diode16 | 3.08 | -2.32 | -11.64 | -16.80 | 18.58 | 174.07 | 123.8 |
 | driver | 6.21 | -5.57 | -15.16 | -17.42 | 16.56 | 59.02 | 69.1 |
 | driver_cap8x | 2.75 | -2.50 | -4.11 | -4.52 | 30.74 | 59.02 | 228.3 |
 | cascode | -2.55 | -2.62 | -1.42 | -1.54 | 31.36 | 43.85 | 141.2 |
 | cascode_well | -3.15 | -3.24 | -3.88 | -4.62 | 82.25 | 43.47 | 95.6 |
 
-The charge that 16 outputs couple into VBP is fixed by the sources, so VBP moves by that
-charge over its capacitance and recovers at the rate that its driver's transconductance allows.
-With a capacitor alone the deviation falls as the capacitance grows: 11.6%, 5.4% and 3.1% for 1,
-4 and 8 times today's. The buffer at 39 uA more does little with today's capacitor, and with
-eight times the capacitor it gains 0.3% over the capacitor alone. The sizing runs of the buffer,
-which are not kept, found it ringing with periods of 3 to 4 ns when its gain was raised on a
-smaller capacitor. The larger diode helps the CSL-driven group but leaves a kick of 17 mV for
-the kit-driven one at more than eight times the bias current. The cascode keeps most of the
-output swing off VBP, and the charge that reaches VBC then sets the error.
+The charge that 16 outputs couple into VBP is fixed by the sources, so VBP moves by that charge
+over its capacitance and recovers at the rate that its driver's transconductance allows. With a
+capacitor alone the deviation falls as the capacitance grows: 11.6%, 5.4% and 3.1% for 1, 4 and
+8 times today's. The buffer at 39 uA more does little with today's capacitor, and with eight
+times the capacitor it gains 0.4% (CSL-driven) and 0.6% (kit-driven) over the capacitor alone.
+The sizing runs of the buffer, which are not kept, found it ringing with periods of 3 to 4 ns
+when its gain was raised on a smaller capacitor. The larger diode helps the CSL-driven group but
+leaves a kick of 17 mV for the kit-driven one at more than eight times the bias current. The
+cascode keeps most of the output swing off VBP, and the charge that reaches VBC then sets the
+error.
 
 ## Choice
 
@@ -74,8 +74,8 @@ every bias (13% of the current of a domain of 16 units), a second bias pin on it
 track in every cell, and a series PMOS stack with two gate nets in the 1.2 um PMOS row. It also
 has little headroom: MP and MC share the 0.41 V that ss leaves above VOH, and the sizing runs,
 which are not kept, put MC of cascode_well up to 0.12 V short of saturation at ss, 125 C and
-150 C. The active driver costs 39 uA and needs the same capacitor. The
-passive circuit costs area only.
+150 C. The active driver costs 39 uA and needs the same capacitor. The passive circuit costs
+area only.
 
 | domain of 16 units of I0 | today | chosen |
 |---|---|---|
@@ -87,24 +87,27 @@ passive circuit costs area only.
 
 ## The chosen circuit on layout
 
-`signoff sim signoff/sg13g2_csl.toml group` on the extracted cells of this change:
+The signoff run of CI on a clean clone of 5370e59 (doc/runtime.md), on the extracted cells:
 
-| row | tt | ss | limit |
+| figure | tt | ss | limit |
 |---|---|---|---|
-| group_supply (%) | -2.70 to 2.94 | -3.00 to 4.61 | -5 to 5 |
-| group_supply_kit (%) | -2.71 to 2.41 | -3.04 to 2.86 | -5 to 5 |
-| bias_kick (mV) | -3.51 to 3.47 | -4.04 to 4.01 | -20 to 20 |
-| bias_kick_kit (mV) | -3.55 to 3.44 | -4.11 to 4.04 | -20 to 20 |
-| group_spike_ratio | 26.7 to 146 | 19.8 to 72.0 | at least 10 |
+| group_supply (%) | -2.74 to 3.01 | -3.04 to 4.69 | -5 to 5 |
+| group_supply_kit (%) | -2.75 to 2.48 | -3.09 to 2.94 | -5 to 5 |
+| bias_kick (mV) | -3.64 to 3.55 | -4.33 to 4.20 | -20 to 20 |
+| bias_kick_kit (mV) | -3.72 to 3.57 | -4.43 to 4.22 | -20 to 20 |
+| group_spike_ratio | 26.6 to 147 | 19.7 to 72.5 | at least 10 |
+| supply_dev_rail_pct, bias on the gates' rail (%) | -3.33 to 3.85 | -3.88 to 6.65 | no row |
+| spike_ratio_rail, bias on the gates' rail | 12.2 to 75.8 | 9.29 to 39.9 | no row |
 
-Before the three csl_biascap were added to the bench, the same command on the same extracted
-gates gave group_supply from -10.17% to 13.52% and bias_kick from -16.68 mV to 14.90 mV at ss,
-and group_supply_kit up to 10.53%.
+Before the three csl_biascap were added to the bench, `signoff sim signoff/sg13g2_csl.toml group`
+on the same extracted gates gave group_supply from -10.17% to 13.52% and bias_kick from
+-16.68 mV to 14.90 mV at ss, and group_supply_kit up to 10.53%.
 
-The least margin is at ss and -40 C, after the inputs rise: 4.61% in the window from 1 ns to
-2 ns, against 2.8% in the later windows. The CSL drivers are slowest there, so the outputs of
-the group are still falling in the first window and add their own displacement current to the
-kick of VBP. The extracted cells add 0.22 fF of wiring between VBP and Y in each gate, where the
+The least margin is at ss and -40 C, after the inputs rise: 4.69% in the window from 1 ns to
+2 ns, against about 2.8% in the later windows. The CSL drivers are slowest there: the same
+run's deck, rerun with its waveforms written, shows the outputs of the group falling from 0.6 ns
+to 1.2 ns after the edge, so the first window takes in the end of the edge as well as the kick
+of VBP. The extracted cells add 0.22 fF of wiring between VBP and Y in each gate, where the
 poly bar of MP passes under the output strap.
 
 ## Mixed gates
@@ -112,12 +115,26 @@ poly bar of MP passes under the output strap.
 NAND and NOR gates are not drawn yet. Schematic stand-ins (study/group/biascap_gates.sp and
 today_gates.sp), whose series devices are as wide as the stack's depth times the inverter's ML,
 replace the CSL-driven group by 4 inverters, 4 NAND2, 4 NAND3 and 4 NOR2, with every input of a
-gate on its driver. The same runner on commit abe1f99 with this change gave:
+gate on its driver. The same run gave:
 
 | variant | mixed group supply (%) | mixed group kick (mV) |
 |---|---|---|
 | today_gates | 9.83 | 14.61 |
-| biascap_gates | 3.00 | 4.08 |
+| biascap_gates | 3.08 | 4.25 |
 
 Rows bias_kick_gates and group_supply_gates stay pending until the gates are drawn and this
 group runs on their layout.
+
+## Shared rail
+
+The rows judge the gates' own supply, with csl_bias and its capacitors on a supply of their own,
+as the bench has done since the group rows were written. On silicon the bias shares the gates'
+VDD, and the capacitors return through their VDD pins the charge that the outputs couple into
+VBP, about 0.6 fC a gate. The bench therefore also prints the group's current with its bias on
+the same rail. At ss and -40 C, where the CSL drivers are slowest and the outputs are still
+falling in the first window, that rail moves by 6.65% and its peak stands only 9.29 times below
+the kit group's. No circuit of the study removes that charge, since it is set by each source's
+gate-drain capacitance. Holding VBP to VSS instead would put the difference between the bounce
+of the two rails onto every source's gate drive, which was not simulated. tests/group_rail.test
+holds both cases as listed misses.
+
