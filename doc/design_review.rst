@@ -268,7 +268,7 @@ the last column names what this project ran.
        tools/check_domains.tcl will count them. The group bench places them.
      - Planted fault ``biascap_missing`` (two of the three capacitors dropped from the bench) must
        fail row group_supply (signoff run). The count in tools/check_domains.tcl is not written
-       yet (pending row ``library:domains:bias_routing`` and the domain rows).
+       yet (pending row ``library:domains:biascap_count``).
    * - B2
      - The bench feeds csl_bias and its capacitors from their own supply, so the charge that the
        outputs couple into VBP returns through the capacitors' VDD pins and is not seen. On one
