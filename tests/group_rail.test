@@ -16,18 +16,11 @@ proc group-at-ss-cold {} {
     foreach cell {csl_inv_1 csl_bias csl_biascap sg13g2_inv_1} {
         lappend netlists [file join $test_root build extracted $cell.spice]
     }
-    lassign [run-deck $deck $netlists 1] status output
-    removeFile group_ss_cold.sp
-    if {[failed-run $status $output]} {
-        error "group-at-ss-cold: the bench did not run: [lindex [split [string trim $output] \n] end]"
+    try {
+        return [kit-values $deck $netlists]
+    } finally {
+        removeFile group_ss_cold.sp
     }
-    set values {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
-            dict lappend values $name $value
-        }
-    }
-    return $values
 }
 
 # gives "within" when every value lies in [low, high]

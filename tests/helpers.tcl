@@ -134,13 +134,14 @@ proc bench-values {deck cells name} {
     return $values
 }
 
-# run a deck with the kit's models; gives the values printed as "name = number", as a dict
+# run a deck with the kit's models; gives the values printed as "name = number", as a dict of
+# every value under each name, in order
 proc kit-values {deck netlists} {
     lassign [run-deck $deck $netlists 1] status output
     set values {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
-            dict set values $name $value
+            dict lappend values $name $value
         }
     }
     if {[failed-run $status $output] || [dict size $values] == 0} {
