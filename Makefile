@@ -26,9 +26,10 @@ extract: cells
 	@signoff extract $(CONFIG) $$(tclsh tools/cell_names.tcl) sg13g2_inv_1 > $(LOGS)/extract.log 2>&1 || { tail -20 $(LOGS)/extract.log; exit 1; }
 	@grep -c '^wrote' $(LOGS)/extract.log | sed 's/$$/ cells extracted/'
 
-# fits of sg13_lv_nmos into build/fits, then over the committed ones
+# fits of sg13_lv_nmos and the stack factors into build/fits, then over the committed ones
 fresh-fits:
 	@tclsh size/fit.tcl --out build/fits
+	@tclsh size/stack.tcl --out build/fits --fits build/fits
 
 fits: fresh-fits
 	cp build/fits/*.tcl size/fits/

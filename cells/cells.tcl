@@ -22,6 +22,9 @@ set cells {
     csl_inv_1 {inv {current 10e-6 gv 5.9 voh 0.60}}
     csl_inv_2 {inv {current 20e-6 gv 5.9 voh 0.60}}
     csl_inv_4 {inv {current 40e-6 gv 5.9 voh 0.60}}
+    csl_nand2_1 {nand2 {current 10e-6 gv 5.9 voh 0.60}}
+    csl_nand3_1 {nand3 {current 10e-6 gv 5.9 voh 0.60}}
+    csl_nor2_1 {nor2 {current 10e-6 gv 5.9 voh 0.60}}
     csl_bias {bias {}}
     csl_biascap {cap {sites 64 fingers 6}}
 }

@@ -1,5 +1,5 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gen/build.tcl [--out DIR] [CELL ...]
-# ... gen/build.tcl [--out DIR] --name NAME --kind inv --current I --gv GV [--voh VOH]
+# ... gen/build.tcl [--out DIR] --name NAME --kind inv|nand2|nand3|nor2 --current I --gv GV [--voh VOH]
 # ... gen/build.tcl [--out DIR] --name NAME --kind cap --sites N --fingers N
 set root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -32,9 +32,9 @@ proc jobs {args cells sizing} {
         }
         set kind [dict get $options --kind]
         switch $kind {
-            inv {set needed {--name --current --gv --voh}}
+            inv - nand2 - nand3 - nor2 {set needed {--name --current --gv --voh}}
             cap {set needed {--name --sites --fingers}}
-            default {fail "--kind $kind is unknown, the kinds built from the command line are: inv, cap"}
+            default {fail "--kind $kind is unknown, the kinds built from the command line are: inv, nand2, nand3, nor2, cap"}
         }
         foreach key $needed {
             if {![dict exists $options $key] || [dict get $options $key] eq ""} {
@@ -48,7 +48,7 @@ proc jobs {args cells sizing} {
         if {$kind eq "cap"} {
             return [list $name cap [dict create sites [dict get $options --sites] fingers [dict get $options --fingers]]]
         }
-        return [list $name inv [dict create current [parse_current [dict get $options --current]] \
+        return [list $name $kind [dict create current [parse_current [dict get $options --current]] \
             gv [dict get $options --gv] voh [dict get $options --voh]]]
     }
     if {[llength $args] == 0} {
@@ -65,13 +65,13 @@ proc jobs {args cells sizing} {
 }
 
 # draw one cell into a flat cell of its own name
-proc draw {name kind parameters sizing} {
+proc draw_cell {name kind parameters sizing} {
     set draft ${name}_draft
     cellname create $draft
     load $draft
     switch $kind {
-        inv {
-            set result [csl::inv $name [dict get $parameters current] [dict get $parameters gv] \
+        inv - nand2 - nand3 - nor2 {
+            set result [csl::logic $name $kind [dict get $parameters current] [dict get $parameters gv] \
                 [dict get $parameters voh] $sizing]
         }
         bias {
@@ -111,10 +111,11 @@ proc write_views {name kind result out} {
 
 # a Tcl error would leave magic at its prompt and exiting 0, so every error ends here
 if {[catch {
-    foreach file {spec template devices csl views} {
+    foreach file {spec template devices draw csl views} {
         source [file join $root gen $file.tcl]
     }
     source [file join $root size table1.tcl]
+    source [file join $root size stack.tcl]
     source [file join $root cells cells.tcl]
 
     set args [lrange $argv [expr {[lsearch -glob $argv *build.tcl] + 1}] end]
@@ -127,12 +128,15 @@ if {[catch {
     spec::load [file join $root signoff sg13g2_csl.limits.toml]
     dict set sizing fit [table1::fit [file join $root size fits] \
         [dict get $sizing design corner] [dict get $sizing design temp]]
+    foreach depth {2 3} {
+        dict set sizing stack $depth [stack::factor [file join $root size fits] $depth]
+    }
     random seed 12345
 
     # every cell is drawn before any file is written
     set drawn {}
     foreach {name kind parameters} $jobs {
-        lappend drawn $name $kind [draw $name $kind $parameters $sizing]
+        lappend drawn $name $kind [draw_cell $name $kind $parameters $sizing]
     }
     foreach {name kind result} $drawn {
         load $name

@@ -1,292 +1,43 @@
 namespace eval csl {
-    variable pins {}
-    # kit rules used by the channel between the NMOS and PMOS rows, um
-    variable rule [dict create \
-        poly_to_activ 0.07 cont 0.16 cont_poly_enclosure 0.07 \
-        m1_space 0.18 activ_space 0.21 via1 0.19 via1_m1_end 0.05 via1_m1_side 0.01 \
-        poly_bar 0.18 edge 0.20 m2_width 0.20]
-}
-
-proc csl::r {key} {
-    variable rule
-    return [dict get $rule $key]
-}
-
-proc csl::snap {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc csl::rect {layer x0 y0 x1 y1} {
-    template::rect $layer $x0 $y0 $x1 $y1
-}
-
-proc csl::pin {name layer use direction x0 y0 x1 y1} {
-    variable pins
-    lappend pins [list $name $layer $use $direction $x0 $y0 $x1 $y1]
-}
-
-# label every pin as a port, in the order given; gives the ports and their CDL directions
-proc csl::ports {order} {
-    variable pins
-    set index 0
-    set directions {}
-    foreach name $order {
-        set found ""
-        foreach pin $pins {
-            lassign $pin pin_name layer use direction x0 y0 x1 y1
-            if {$pin_name ne $name} continue
-            template::box_um $x0 $y0 $x1 $y1
-            label $name c $layer
-            port make [incr index]
-            port use $use
-            port class $direction
-            set found [dict get {input I output O inout B} $direction]
-        }
-        if {$found eq ""} {
-            error "csl: no pin $name drawn"
-        }
-        lappend directions $found
-    }
-    return [dict create ports $order directions $directions]
-}
-
-# y positions of the channel between the rows, from the template
-proc csl::channel {} {
-    set nmos_y0 [lindex [spec::get nmos_activ_y] 0]
-    set pmos_y0 [lindex [spec::get pmos_activ_y] 0]
-    set pmos_top [lindex [spec::get pmos_activ_y] 1]
-
-    # pmos gate bar, then the bias contact that hangs below it
-    set pbar1 [expr {$pmos_y0 - [r poly_to_activ]}]
-    set pbar0 [expr {$pbar1 - [r poly_bar]}]
-    set bias_pad1 [expr {$pbar1 - 0.05}]
-    set bias_pad0 [expr {$bias_pad1 - [r cont] - 2 * [r cont_poly_enclosure]}]
-    set bias_cut0 [expr {$bias_pad0 + [r cont_poly_enclosure]}]
-    set bias_mid [expr {$bias_cut0 + [r cont] / 2.0}]
-
-    # output strap, tall enough for a via
-    set strap0 [expr {$bias_mid - 0.11}]
-    set strap1 [expr {$bias_mid + 0.11}]
-
-    # nmos gate contacts, one m1 space below the strap
-    set npad_m1_1 [expr {$strap0 - [r m1_space]}]
-    set npad_m1_0 [expr {$npad_m1_1 - 0.24}]
-    set ncut0 [expr {$npad_m1_0 + 0.04}]
-    set npad0 [expr {$ncut0 - [r cont_poly_enclosure]}]
-    set npad1 [expr {$ncut0 + [r cont] + [r cont_poly_enclosure]}]
-    set nbar1 [expr {$npad0 + [r poly_bar]}]
-    # source columns stay one m1 space below the pads
-    set nmos_max [expr {$npad_m1_0 - [r m1_space] + 0.07 - $nmos_y0}]
-
-    return [dict create nmos_y0 $nmos_y0 pmos_y0 $pmos_y0 \
-        nmos_max [expr {floor($nmos_max / 0.01 + 1e-9) * 0.01}] \
-        pmos_max [snap [expr {$pmos_top - $pmos_y0}]] \
-        pbar [list $pbar0 $pbar1] \
-        bias_pad [list $bias_pad0 $bias_pad1] bias_cut $bias_cut0 bias_mid $bias_mid \
-        strap [list $strap0 $strap1] \
-        npad [list $npad0 $npad1] ncut $ncut0 npad_m1 [list $npad_m1_0 $npad_m1_1] \
-        nbar [list $npad0 $nbar1]]
-}
-
-# poly contact with its pad; the metal1 cover is 2 m1_half wide
-proc csl::poly_contact {xc y0 m1_half} {
-    set cut [r cont]
-    set enclosure [r cont_poly_enclosure]
-    set x0 [expr {$xc - $cut / 2.0}]
-    rect poly [expr {$x0 - $enclosure}] [expr {$y0 - $enclosure}] [expr {$x0 + $cut + $enclosure}] [expr {$y0 + $cut + $enclosure}]
-    rect m1 [expr {$xc - $m1_half}] [expr {$y0 - 0.04}] [expr {$xc + $m1_half}] [expr {$y0 + $cut + 0.04}]
-    rect pc $x0 $y0 [expr {$x0 + $cut}] [expr {$y0 + $cut}]
-}
-
-# bias pin: poly contact, via and a metal2 strip on its track
-proc csl::bias_pin {name direction x channel {on_poly 1} {y_mid ""}} {
-    set half_via [expr {[r via1] / 2.0}]
-    set m1_half [expr {$half_via + [r via1_m1_end]}]
-    if {$on_poly} {
-        set cut0 [dict get $channel bias_cut]
-        set mid [dict get $channel bias_mid]
-        lassign [dict get $channel bias_pad] pad0 pad1
-        set x0 [expr {$x - [r cont] / 2.0}]
-        rect poly [expr {$x0 - [r cont_poly_enclosure]}] $pad0 [expr {$x0 + [r cont] + [r cont_poly_enclosure]}] $pad1
-        # taller than the via needs, for the metal1 area rule
-        rect m1 [expr {$x - $m1_half}] [expr {$mid - $half_via - [r via1_m1_side] - 0.11}] \
-            [expr {$x + $m1_half}] [expr {$mid + $half_via + [r via1_m1_side]}]
-        rect pc $x0 $cut0 [expr {$x0 + [r cont]}] [expr {$cut0 + [r cont]}]
-    } else {
-        set mid $y_mid
-    }
-    set m2_half [expr {[r m2_width] / 2.0}]
-    rect m2 [expr {$x - $m2_half}] [expr {$mid - 0.80}] [expr {$x + $m2_half}] [expr {$mid + 0.80}]
-    # magic draws the cut 5 nm inside the via1 area
-    set area [expr {$half_via + 0.005}]
-    rect via1 [expr {$x - $area}] [expr {$mid - $area}] [expr {$x + $area}] [expr {$mid + $area}]
-    pin $name m2 signal $direction [expr {$x - $m2_half}] [expr {$mid - 0.80}] [expr {$x + $m2_half}] [expr {$mid + 0.80}]
-}
-
-# metal1 over one contact column, from y0 to y1
-proc csl::column {geometry k y0 y1} {
-    set x [lindex [dict get $geometry columns] $k]
-    rect m1 [expr {$x - 0.05}] $y0 [expr {$x + [r cont] + 0.05}] $y1
-}
-
-proc csl::column_edges {geometry k} {
-    set x [lindex [dict get $geometry columns] $k]
-    return [list [expr {$x - 0.05}] [expr {$x + [r cont] + 0.05}]]
-}
-
-# wire every contact column of a device to a rail or to a strap
-proc csl::wire_columns {geometry channel} {
-    lassign [dict get $geometry activ] ax0 ay0 ax1 ay1
-    set mid [expr {($ay0 + $ay1) / 2.0}]
-    set pmos [expr {$ay0 >= [dict get $channel pmos_y0] - 0.001}]
-    lassign [dict get $channel strap] strap0 strap1
-    set edges {}
-    set count [llength [dict get $geometry columns]]
-    for {set k 0} {$k < $count} {incr k} {
-        set net [devices::column_net $geometry $k]
-        if {$net in {VDD VSS}} {
-            if {$pmos} {
-                column $geometry $k $mid [lindex [spec::get vdd_rail_y] 0]
-            } else {
-                column $geometry $k [lindex [spec::get vss_rail_y] 1] $mid
-            }
-        } else {
-            if {$pmos} {
-                column $geometry $k $strap0 $mid
-            } else {
-                column $geometry $k $mid $strap1
-            }
-            dict lappend edges $net {*}[column_edges $geometry $k]
-        }
-    }
-    return $edges
-}
-
-# horizontal metal1 strap over the channel joining the given x edges
-proc csl::strap {edges channel} {
-    lassign [dict get $channel strap] y0 y1
-    set x0 [tcl::mathfunc::min {*}$edges]
-    set x1 [tcl::mathfunc::max {*}$edges]
-    rect m1 $x0 $y0 $x1 $y1
-    return [list $x0 $y0 $x1 $y1]
-}
-
-# poly bar joining the gates of a device, above (nmos) or below (pmos) its Activ
-proc csl::gate_bar {geometry y0 y1 {x_from ""}} {
-    set gates [dict get $geometry gates]
-    lassign [dict get $geometry activ] ax0 ay0 ax1 ay1
-    set x0 [lindex $gates 0 0]
-    set x1 [lindex $gates end 1]
-    if {$x_from ne ""} {
-        set x0 [tcl::mathfunc::min $x0 $x_from]
-    }
-    rect poly $x0 $y0 $x1 $y1
-    # extend every gate to the bar
-    foreach gate $gates {
-        lassign $gate g0 g1
-        if {$y0 > $ay1} {
-            rect poly $g0 $ay1 $g1 $y1
-        } else {
-            rect poly $g0 $y0 $g1 $ay0
-        }
-    }
-}
-
-# nmos gate contact over contact column k
-proc csl::nmos_gate_contact {geometry k channel m1_half} {
-    set x [lindex [dict get $geometry columns] $k]
-    set xc [expr {$x + [r cont] / 2.0}]
-    poly_contact $xc [dict get $channel ncut] $m1_half
-    bridge $geometry $k {*}[dict get $channel nbar]
-    lassign [dict get $channel npad_m1] y0 y1
-    return [list [expr {$xc - $m1_half}] $y0 [expr {$xc + $m1_half}] $y1]
-}
-
-# poly across contact column k, from gate to gate, so that a pad there joins the bar
-proc csl::bridge {geometry k y0 y1} {
-    set gates [dict get $geometry gates]
-    set x [lindex [dict get $geometry columns] $k]
-    set enclosure [r cont_poly_enclosure]
-    set x0 [expr {$x - $enclosure}]
-    set x1 [expr {$x + [r cont] + $enclosure}]
-    if {$k > 0} {
-        set x0 [lindex $gates [expr {$k - 1}] 1]
-    }
-    if {$k < [llength $gates]} {
-        set x1 [lindex $gates $k 0]
-    }
-    rect poly $x0 $y0 $x1 $y1
-}
-
-# diode-connected pmos: a poly contact on the gate bar over drain column k, inside the strap
-proc csl::pmos_diode_contact {geometry k channel} {
-    set x [lindex [dict get $geometry columns] $k]
-    set cut0 [dict get $channel bias_cut]
-    lassign [dict get $channel bias_pad] pad0 pad1
-    set enclosure [r cont_poly_enclosure]
-    rect poly [expr {$x - $enclosure}] $pad0 [expr {$x + [r cont] + $enclosure}] $pad1
-    bridge $geometry $k {*}[dict get $channel pbar]
-    rect pc $x $cut0 [expr {$x + [r cont]}] [expr {$cut0 + [r cont]}]
-}
-
-proc csl::rail_pins {sites} {
-    set width [expr {$sites * [spec::get site_width]}]
-    lassign [spec::get vdd_rail_y] y0 y1
-    pin VDD m1 power inout 0 $y0 $width $y1
-    lassign [spec::get vss_rail_y] y0 y1
-    pin VSS m1 ground inout 0 $y0 $width $y1
-}
-
-# the kit's generator centres each finger on the 5 nm grid, so widths are whole 10 nm
-proc csl::fingers {width limit} {
-    set count [expr {int(ceil($width / $limit - 1e-9))}]
-    if {$count < 1} {set count 1}
-    set each [expr {round($width / $count / 0.01) * 0.01}]
-    return [list $count $each]
-}
-
-proc csl::sites {width} {
-    set site [spec::get site_width]
-    return [expr {int(ceil($width / $site - 1e-9))}]
-}
-
-proc csl::check_sites {sites what} {
-    set limit [spec::get max_sites]
-    if {$sites > $limit} {
-        error "$what needs $sites sites of cell width, past the limit of $limit sites"
-    }
-}
-
-# a new cell: no pins, no devices; gives the channel plan
-proc csl::begin {} {
-    variable pins
-    set pins {}
-    devices::reset
-    return [channel]
+    namespace import ::draw::*
 }
 
 proc csl::microamps {current} {
     return "[format %g [expr {$current * 1e6}]] uA"
 }
 
-# finger counts and widths of an inverter, sized through Table I from I, Gv and the target VOH
-proc csl::inv_plan {name current gv voh sizing} {
+# logic devices of each gate kind, from Y down to VSS: name, input, drain, source and the
+# depth of the series stack that the device sits in
+proc csl::network {kind} {
+    switch $kind {
+        inv {return {{ML A Y VSS 1}}}
+        nor2 {return {{MLA A Y VSS 1} {MLB B Y VSS 1}}}
+        nand2 {return {{MLA A Y N1 2} {MLB B N1 VSS 2}}}
+        nand3 {return {{MLA A Y N1 3} {MLB B N1 N2 3} {MLC C N2 VSS 3}}}
+    }
+    error "csl: unknown gate kind $kind, the kinds are inv, nand2, nand3 and nor2"
+}
+
+# finger counts and widths of a gate, sized through Table I from I, Gv and the target VOH;
+# each device of a series stack is widened by the stack's depth and its measured factor
+proc csl::plan {name kind current gv voh sizing} {
     set channel [channel]
     set unit [dict get $sizing unit_source]
     set diode [dict get $sizing diode]
     set logic [dict get $sizing logic]
     set fit [dict get $sizing fit]
     set unit_current [dict get $unit current]
+    set who "csl::$kind $name"
 
     if {![string is double -strict $gv] || $gv < 1} {
-        error "csl::inv $name: GV = $gv is out of range, Gv must be a number of at least 1"
+        error "$who: GV = $gv is out of range, Gv must be a number of at least 1"
     }
     if {![string is double -strict $current] || $current <= 0} {
-        error "csl::inv $name: I = $current is out of range, I must be a positive current"
+        error "$who: I = $current is out of range, I must be a positive current"
     }
     set units [expr {$current / $unit_current}]
     if {abs($units - round($units)) > 1e-6 || round($units) < 1} {
-        error "csl::inv $name: I = [microamps $current] is out of range, I must be a whole number of unit sources of [microamps $unit_current]"
+        error "$who: I = [microamps $current] is out of range, I must be a whole number of unit sources of [microamps $unit_current]"
     }
     set units [expr {int(round($units))}]
 
@@ -294,10 +45,10 @@ proc csl::inv_plan {name current gv voh sizing} {
     set vt [dict get $fit vt]
     set where "Vt ([format %.3f $vt] V at [dict get $sizing design corner], [dict get $sizing design temp] C)"
     if {![string is double -strict $voh] || $voh <= $vt} {
-        error "csl::inv $name: VOH = $voh is out of range, VOH must be a voltage above $where"
+        error "$who: VOH = $voh is out of range, VOH must be a voltage above $where"
     }
     if {abs([dict get $fit l] * 1e6 - [dict get $diode l]) > 1e-6} {
-        error "csl::inv $name: the fit is for L = [dict get $fit l] m, the diode is drawn at L = [dict get $diode l] um"
+        error "$who: the fit is for L = [dict get $fit l] m, the diode is drawn at L = [dict get $diode l] um"
     }
     set beta_d [dict get [table1::size $current $voh $gv $fit] beta_d]
     set ratio_d [expr {$beta_d / [dict get $fit kp]}]
@@ -305,47 +56,62 @@ proc csl::inv_plan {name current gv voh sizing} {
     set nmax [dict get $channel nmos_max]
     set pmax [dict get $channel pmos_max]
     if {[dict get $unit w] > $pmax} {
-        error "csl::inv $name: the unit source finger of [dict get $unit w] um is taller than the PMOS row ($pmax um)"
+        error "$who: the unit source finger of [dict get $unit w] um is taller than the PMOS row ($pmax um)"
     }
     set least [dict get $sizing min_width]
     lassign [fingers [expr {$ratio_d * [dict get $diode l]}] $nmax] nf_d w_d
     if {$w_d < $least} {
         set highest [expr {$vt + sqrt(2 * [dict get $fit n] * $current * [dict get $diode l] / ([dict get $fit kp] * $least))}]
-        error "csl::inv $name: VOH = $voh is out of range, at I = [microamps $current] the diode would be $w_d um wide, under the kit's $least um; VOH must lie between $where and [format %.3f $highest] V"
+        error "$who: VOH = $voh is out of range, at I = [microamps $current] the diode would be $w_d um wide, under the kit's $least um; VOH must lie between $where and [format %.3f $highest] V"
     }
     set width_d [expr {$nf_d * $w_d}]
-    lassign [fingers [expr {$gv * $width_d * [dict get $logic l] / [dict get $diode l]}] $nmax] nf_l w_l
+    set width_ml [expr {$gv * $width_d * [dict get $logic l] / [dict get $diode l]}]
 
-    set width_p [devices::width $units [dict get $unit l]]
     set width_md [devices::width $nf_d [dict get $diode l]]
-    set width_ml [devices::width $nf_l [dict get $logic l]]
-    set span [tcl::mathfunc::max $width_p [expr {$width_md + [r activ_space] + $width_ml}]]
+    set row [expr {[r edge] + $width_md}]
+    set logic_devices {}
+    foreach device [network $kind] {
+        lassign $device device_name input drain source depth
+        set factor 1.0
+        if {$depth > 1} {
+            set factor [dict get $sizing stack $depth]
+        }
+        lassign [fingers [expr {$depth * $factor * $width_ml}] $nmax] nf w
+        set x [expr {$row + [r activ_space]}]
+        lappend logic_devices [dict create name $device_name input $input drain $drain source $source \
+            nf $nf w $w x $x]
+        set row [expr {$x + [devices::width $nf [dict get $logic l]]}]
+    }
+    set width_p [devices::width $units [dict get $unit l]]
+    set span [tcl::mathfunc::max $width_p [expr {$row - [r edge]}]]
     set sites [sites [expr {$span + 2 * [r edge]}]]
-    return [dict create units $units nf_d $nf_d w_d $w_d nf_l $nf_l w_l $w_l \
-        width_md $width_md sites $sites]
+    return [dict create units $units nf_d $nf_d w_d $w_d logic_devices $logic_devices sites $sites]
 }
 
-# CSL inverter: source MP on VBP, diode MD and logic device ML on the output
-proc csl::inv {name current gv voh sizing} {
+# CSL gate: source MP on VBP, diode MD and the logic network on the output. The inner nodes
+# of a series stack run on Metal2 over the NMOS row, N1 low and N2 high, because the drains
+# that rise to the output strap leave Metal1 no way along the row.
+proc csl::logic {name kind current gv voh sizing} {
     set channel [begin]
     set unit [dict get $sizing unit_source]
     set diode [dict get $sizing diode]
     set logic [dict get $sizing logic]
+    set who "csl::$kind $name"
 
-    set plan [inv_plan $name $current $gv $voh $sizing]
+    set plan [plan $name $kind $current $gv $voh $sizing]
     dict with plan {}
     set limit [spec::get max_sites]
     if {$sites > $limit} {
         set unit_current [dict get $unit current]
         set largest 0
         for {set count 1} {$count < $units} {incr count} {
-            if {[dict get [inv_plan $name [expr {$count * $unit_current}] $gv $voh $sizing] sites] > $limit} break
+            if {[dict get [plan $name $kind [expr {$count * $unit_current}] $gv $voh $sizing] sites] > $limit} break
             set largest $count
         }
         if {$largest == 0} {
-            error "csl::inv $name: GV = $gv and VOH = $voh are out of range together, at I = [microamps $current] they need $sites sites, past the limit of $limit sites"
+            error "$who: GV = $gv and VOH = $voh are out of range together, at I = [microamps $current] they need $sites sites, past the limit of $limit sites"
         }
-        error "csl::inv $name: I = [microamps $current] is out of range, it needs $sites sites, past the limit of $limit; at Gv = $gv and VOH = $voh V, I must be [microamps $unit_current] to [microamps [expr {$largest * $unit_current}]]"
+        error "$who: I = [microamps $current] is out of range, it needs $sites sites, past the limit of $limit; at Gv = $gv and VOH = $voh V, I must be [microamps $unit_current] to [microamps [expr {$largest * $unit_current}]]"
     }
     set edge [r edge]
 
@@ -357,36 +123,55 @@ proc csl::inv {name current gv voh sizing} {
         {d Y g VBP s VDD b VDD}]
     set md [devices::place MD sg13_lv_nmos $edge $nmos_y0 $w_d [dict get $diode l] $nf_d \
         {d Y g Y s VSS b VSS}]
-    set ml_x [expr {$edge + $width_md + [r activ_space]}]
-    set ml [devices::place ML sg13_lv_nmos $ml_x $nmos_y0 $w_l [dict get $logic l] $nf_l \
-        {d Y g A s VSS b VSS}]
+    set placed {}
+    foreach device $logic_devices {
+        set nets [list d [dict get $device drain] g [dict get $device input] s [dict get $device source] b VSS]
+        lappend placed [devices::place [dict get $device name] sg13_lv_nmos [dict get $device x] $nmos_y0 \
+            [dict get $device w] [dict get $logic l] [dict get $device nf] $nets]
+    }
 
-    # gates
+    # gates; a pad sits over a column that does not rise past the NMOS row, so over the
+    # sources unless they are N2
     set vbp_x [spec::get vbp_track_x]
     gate_bar $mp {*}[dict get $channel pbar] [expr {$vbp_x - [r cont] / 2.0 - [r cont_poly_enclosure]}]
     bias_pin VBP input $vbp_x $channel
     gate_bar $md {*}[dict get $channel nbar]
     nmos_gate_contact $md 1 $channel 0.13
-    gate_bar $ml {*}[dict get $channel nbar]
-    set a_column [expr {2 * (($nf_l + 1) / 4)}]
-    set a_pad [nmos_gate_contact $ml $a_column $channel 0.20]
-    pin A m1 signal input {*}$a_pad
+    set inputs {}
+    foreach device $logic_devices geometry $placed {
+        set nf [dict get $device nf]
+        gate_bar $geometry {*}[dict get $channel nbar]
+        set column [expr {2 * (($nf + 1) / 4)}]
+        if {[dict get $device source] eq "N2"} {
+            incr column [expr {$column < $nf ? 1 : -1}]
+        }
+        set pad [nmos_gate_contact $geometry $column $channel 0.20]
+        pin [dict get $device input] m1 signal input {*}$pad
+        lappend inputs [dict get $device input]
+    }
 
-    # sources to the rails, drains to the output strap
+    # sources to the rails, drains to the output strap, inner nodes to their Metal2 lines
+    set lines {N1 0.70 N2 1.30}
     set edges {}
-    foreach device [list $mp $md $ml] {
-        set found [wire_columns $device $channel]
-        if {[dict exists $found Y]} {
-            lappend edges {*}[dict get $found Y]
+    foreach device [list $mp $md {*}$placed] {
+        set found [wire_columns $device $channel $lines]
+        dict for {net columns} $found {
+            dict lappend edges $net {*}$columns
+        }
+    }
+    dict for {net y} $lines {
+        if {[dict exists $edges $net]} {
+            inner_line [dict get $edges $net] $y
         }
     }
     # the diode contact sits on column 1, a drain, so its pad joins the strap through it
-    set strap [strap $edges $channel]
+    set strap [strap [dict get $edges Y] $channel]
     pin Y m1 signal output {*}$strap
 
     rail_pins $sites
-    set result [ports {A Y VBP VDD VSS}]
-    return [dict merge $result [dict create sites $sites units $units nf_d $nf_d w_d $w_d nf_l $nf_l w_l $w_l]]
+    set result [ports [list {*}$inputs Y VBP VDD VSS]]
+    return [dict merge $result [dict create sites $sites units $units nf_d $nf_d w_d $w_d \
+        logic_devices $logic_devices]]
 }
 
 # reference mirror: IREF into the NMOS diode on VBN, mirrored into the PMOS diode on VBP,

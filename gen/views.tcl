@@ -47,13 +47,15 @@ proc views::verilog {name kind path} {
     puts $fd "// $name, written by gen/build.tcl"
     puts $fd "`timescale 1ns / 1ps"
     switch $kind {
-        inv {
-            puts $fd "module $name (Y, A, VBP);"
+        inv - nand2 - nand3 - nor2 {
+            set inputs [dict get {inv {A} nand2 {A B} nand3 {A B C} nor2 {A B}} $kind]
+            set primitive [dict get {inv not nand2 nand nand3 nand nor2 nor} $kind]
+            puts $fd "module $name (Y, [join $inputs {, }], VBP);"
             puts $fd "    output Y;"
-            puts $fd "    input A;"
+            puts $fd "    input [join $inputs {, }];"
             puts $fd "    input VBP;"
             puts $fd ""
-            puts $fd "    not (Y, A);"
+            puts $fd "    $primitive (Y, [join $inputs {, }]);"
         }
         bias {
             puts $fd "module $name (VBP, VBN);"

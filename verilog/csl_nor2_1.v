@@ -1,0 +1,9 @@
+// csl_nor2_1, written by gen/build.tcl
+`timescale 1ns / 1ps
+module csl_nor2_1 (Y, A, B, VBP);
+    output Y;
+    input A, B;
+    input VBP;
+
+    nor (Y, A, B);
+endmodule
