@@ -12,11 +12,12 @@ cells:
 	@$(MAGIC) gen/build.tcl < /dev/null > $(LOGS)/cells.log 2>&1 || { grep -a '^build:' $(LOGS)/cells.log || tail -20 $(LOGS)/cells.log; exit 1; }
 	@grep -a '^built' $(LOGS)/cells.log
 
-# one new inverter drive into build/cell: make cell NAME=csl_inv_x I=15u GV=3 [VOH=0.6]
+# one new gate into build/cell: make cell NAME=csl_nand2_x KIND=nand2 I=15u GV=3 [VOH=0.6];
+# KIND is inv (the default), nand2, nand3 or nor2
 cell:
-	@test -n "$(NAME)" -a -n "$(I)" -a -n "$(GV)" || { echo "usage: make cell NAME=csl_inv_x I=15u GV=3 [VOH=0.6]"; exit 2; }
+	@test -n "$(NAME)" -a -n "$(I)" -a -n "$(GV)" || { echo "usage: make cell NAME=csl_inv_x [KIND=inv|nand2|nand3|nor2] I=15u GV=3 [VOH=0.6]"; exit 2; }
 	@mkdir -p $(LOGS)
-	@$(MAGIC) gen/build.tcl --out build/cell --name $(NAME) --kind inv --current $(I) --gv $(GV) $(if $(VOH),--voh $(VOH)) \
+	@$(MAGIC) gen/build.tcl --out build/cell --name $(NAME) --kind $(or $(KIND),inv) --current $(I) --gv $(GV) $(if $(VOH),--voh $(VOH)) \
 	    < /dev/null > $(LOGS)/$(NAME).log 2>&1 || { grep -a '^build:' $(LOGS)/$(NAME).log || tail -20 $(LOGS)/$(NAME).log; exit 1; }
 	@grep -a '^built' $(LOGS)/$(NAME).log
 
@@ -34,11 +35,14 @@ fresh-fits:
 fits: fresh-fits
 	cp build/fits/*.tcl size/fits/
 
-# the generator's largest drive and a 4 I0 drive at the library's Gv and VOH, through drc, lvs and lef
+# the generator's largest inverter, a 4 I0 inverter and the largest NAND3 (10 uA; 15 uA needs
+# 84 sites) at the library's Gv and VOH, through drc, lvs and lef
+DRIVES = inv:40 inv:90 nand3:10
 drives:
 	@mkdir -p $(LOGS)
-	@for drive in 40 90; do \
-	    $(MAGIC) gen/build.tcl --out build/drives --name csl_inv_i$$drive --kind inv --current $${drive}u --gv 5.9 \
+	@for drive in $(DRIVES); do \
+	    kind=$${drive%%:*}; current=$${drive##*:}; \
+	    $(MAGIC) gen/build.tcl --out build/drives --name csl_$${kind}_i$$current --kind $$kind --current $${current}u --gv 5.9 \
 	        < /dev/null > $(LOGS)/drives.log 2>&1 || { grep -a '^build:' $(LOGS)/drives.log || tail -20 $(LOGS)/drives.log; exit 1; }; \
 	    grep -a '^built' $(LOGS)/drives.log; \
 	done

@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 test generator-unknown-cell {an unknown cell stops the build and writes nothing} -body {
     build-cells unknown csl_inv_1 nocell
-} -result {1 {build: unknown cell nocell, the cells are: csl_inv_1, csl_inv_2, csl_inv_4, csl_bias, csl_biascap} {}}
+} -result {1 {build: unknown cell nocell, the cells are: csl_inv_1, csl_inv_2, csl_inv_4, csl_nand2_1, csl_nand3_1, csl_nor2_1, csl_bias, csl_biascap} {}}
 
 test generator-gv-below-one {Gv just below 1 is refused} -body {
     build-cells gv_low --name csl_inv_t --current 10u --gv 0.99
@@ -71,11 +71,51 @@ test generator-cap-garbled {a width that is not a number is refused} -body {
     build-cells cap_garbled --name csl_cap_t --kind cap --sites wide --fingers 6
 } -result {1 {build: csl::cap csl_cap_t: SITES = wide is out of range, the cell must be a whole number of sites up to 64} {}}
 
+# Each device of the NAND3 stack is three times the inverter's ML, so 15 uA needs 84 sites
+# and 10 uA, 56 sites. Two NOR2 devices of the inverter's width fit up to 45 uA.
+test generator-nand3-past-width {a NAND3 one unit source past the largest that fits is refused} -body {
+    build-cells nand3_wide --name csl_nand3_t --kind nand3 --current 15u --gv 5.9
+} -result {1 {build: csl::nand3 csl_nand3_t: I = 15 uA is out of range, it needs 84 sites, past the limit of 64; at Gv = 5.9 and VOH = 0.60 V, I must be 5 uA to 10 uA} {}}
+
+test generator-nand3-at-width {the largest NAND3 that fits is drawn} -body {
+    build-cells nand3_top --name csl_nand3_t --kind nand3 --current 10u --gv 5.9
+} -result {0 {} {csl_nand3_t.cdl csl_nand3_t.gds csl_nand3_t.lef csl_nand3_t.v}}
+
+test generator-nor2-past-width {a NOR2 one unit source past the largest that fits is refused} -body {
+    build-cells nor2_wide --name csl_nor2_t --kind nor2 --current 50u --gv 5.9
+} -result {1 {build: csl::nor2 csl_nor2_t: I = 50 uA is out of range, it needs 68 sites, past the limit of 64; at Gv = 5.9 and VOH = 0.60 V, I must be 5 uA to 45 uA} {}}
+
+test generator-nor2-at-width {the largest NOR2 that fits is drawn} -body {
+    lindex [build-cells nor2_top --name csl_nor2_t --kind nor2 --current 45u --gv 5.9] 0
+} -result 0
+
+test generator-nand2-gv-below-one {a NAND2 with Gv just below 1 is refused} -body {
+    build-cells nand2_gv --name csl_nand2_t --kind nand2 --current 10u --gv 0.99
+} -result {1 {build: csl::nand2 csl_nand2_t: GV = 0.99 is out of range, Gv must be a number of at least 1} {}}
+
+test generator-nand2-part-unit {a NAND2 current between two whole numbers of unit sources is refused} -body {
+    build-cells nand2_part --name csl_nand2_t --kind nand2 --current 7.5u --gv 5.9
+} -result {1 {build: csl::nand2 csl_nand2_t: I = 7.5 uA is out of range, I must be a whole number of unit sources of 5 uA} {}}
+
+test generator-unknown-kind {a gate kind that the generator does not draw is refused} -body {
+    build-cells xor_kind --name csl_xor2_t --kind xor2 --current 10u --gv 5.9
+} -result {1 {build: --kind xor2 is unknown, the kinds built from the command line are: inv, nand2, nand3, nor2, cap} {}}
+
+test generator-stack-missing {a build without the stack factors stops and writes nothing} -setup {
+    set stack_file [file join $test_root size fits stack.tcl]
+    file rename $stack_file $stack_file.away
+} -body {
+    lassign [build-cells no_stack csl_inv_1] status message written
+    list $status [string match "build: stack: *stack.tcl: file not found" $message] $written
+} -cleanup {
+    file rename $stack_file.away $stack_file
+} -result {1 1 {}}
+
 test generator-library {every library cell is drawn, with every view} -body {
     build-cells library
-} -result {0 {} {csl_bias.cdl csl_bias.gds csl_bias.lef csl_bias.v csl_biascap.cdl csl_biascap.gds csl_biascap.lef csl_biascap.v csl_inv_1.cdl csl_inv_1.gds csl_inv_1.lef csl_inv_1.v csl_inv_2.cdl csl_inv_2.gds csl_inv_2.lef csl_inv_2.v csl_inv_4.cdl csl_inv_4.gds csl_inv_4.lef csl_inv_4.v}}
+} -result {0 {} {csl_bias.cdl csl_bias.gds csl_bias.lef csl_bias.v csl_biascap.cdl csl_biascap.gds csl_biascap.lef csl_biascap.v csl_inv_1.cdl csl_inv_1.gds csl_inv_1.lef csl_inv_1.v csl_inv_2.cdl csl_inv_2.gds csl_inv_2.lef csl_inv_2.v csl_inv_4.cdl csl_inv_4.gds csl_inv_4.lef csl_inv_4.v csl_nand2_1.cdl csl_nand2_1.gds csl_nand2_1.lef csl_nand2_1.v csl_nand3_1.cdl csl_nand3_1.gds csl_nand3_1.lef csl_nand3_1.v csl_nor2_1.cdl csl_nor2_1.gds csl_nor2_1.lef csl_nor2_1.v}}
 
-foreach folder {unknown gv_low gv_one part_unit past_width at_width gv_wide voh_low voh_high voh_top voh_garbled garbled cap_wide cap_short cap_most cap_garbled library} {
+foreach folder {unknown gv_low gv_one part_unit past_width at_width gv_wide voh_low voh_high voh_top voh_garbled garbled cap_wide cap_short cap_most cap_garbled nand3_wide nand3_top nor2_wide nor2_top nand2_gv nand2_part xor_kind no_stack library} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
 cleanupTests
