@@ -11,9 +11,9 @@ Every cell is drawn by Tcl procedures in Magic from the kit's device generators,
 | `make` | builds every cell of cells/cells.tcl into build/: GDS, CDL, LEF and Verilog |
 | `make test` | builds and extracts the cells, runs the tcltest suite (tests/all.tcl), fits sg13_lv_nmos afresh, checks the drive range and runs `signoff run signoff/sg13g2_csl.toml` |
 
-Other targets: `make cell NAME=csl_inv_x I=15u GV=3 VOH=0.6` draws a new inverter drive into build/cell (VOH is optional, 0.60 V by default), `make extract` writes the netlists that the tests simulate, `make fits` runs size/fit.tcl and copies its fits over size/fits/, `make views` copies the rebuilt LEF and Verilog over the committed ones, `make signoff` runs the sign-off alone, `make levels RUN="..."` writes doc/levels.md, the worst level and margin of each cell, from the runs of the last sign-off, and `make study` runs the group supply study of doc/group_study.md into build/study.
+Other targets: `make cell NAME=csl_nand2_x KIND=nand2 I=15u GV=3 VOH=0.6` draws a new gate into build/cell (KIND is inv, nand2, nand3 or nor2, inv by default; VOH is optional, 0.60 V by default), `make drives` draws the generator's largest inverter and NAND3 and runs drc, lvs and lef on them, `make extract` writes the netlists that the tests simulate, `make fits` runs size/fit.tcl and size/stack.tcl and copies the fits and stack factors over size/fits/, `make views` copies the rebuilt LEF and Verilog over the committed ones, `make signoff` runs the sign-off alone, `make levels RUN="..."` writes doc/levels.md, the worst level and margin of each cell, from the runs of the last sign-off, and `make study` runs the group supply study of doc/group_study.md into build/study.
 
-An inverter is sized from its current I, the ratio Gv = beta_L / beta_D and a target VOH at tt, 27 C, through Table I of "Digital circuit techniques for mixed analog/digital circuits applications" (size/table1.tcl) with the fit of sg13_lv_nmos in size/fits/. The generator refuses a parameter out of range with a message that names it and its range.
+A gate is sized from its current I, the ratio Gv = beta_L / beta_D and a target VOH at tt, 27 C, through Table I of "Digital circuit techniques for mixed analog/digital circuits applications" (size/table1.tcl) with the fit of sg13_lv_nmos in size/fits/. In a NAND, each device of the series stack is widened by the stack's depth and by a factor that size/stack.tcl measures in ngspice, so that the stack has the beta that Gv asks for. The generator refuses a parameter out of range with a message that names it and its range.
 
 ## Cells
 
@@ -22,6 +22,9 @@ An inverter is sized from its current I, the ratio Gv = beta_L / beta_D and a ta
 | csl_inv_1 | Y = !A | A, Y, VBP | 10 uA | 10 sites, 18.14 um2 |
 | csl_inv_2 | Y = !A | A, Y, VBP | 20 uA | 18 sites, 32.66 um2 |
 | csl_inv_4 | Y = !A | A, Y, VBP | 40 uA | 31 sites, 56.25 um2 |
+| csl_nand2_1 | Y = !(A & B) | A, B, Y, VBP | 10 uA | 28 sites, 50.80 um2 |
+| csl_nand3_1 | Y = !(A & B & C) | A, B, C, Y, VBP | 10 uA | 56 sites, 101.61 um2 |
+| csl_nor2_1 | Y = !(A \| B) | A, B, Y, VBP | 10 uA | 17 sites, 30.85 um2 |
 | csl_bias | reference mirror, IREF into VBN | VBN, VBP | mirrors IREF | 63 sites, 114.31 um2 |
 | csl_biascap | hold capacitor on VBP | VBP | none | 64 sites, 116.12 um2 |
 
@@ -34,7 +37,7 @@ The sizes are those of the sign-off run recorded in doc/runtime.md, and doc/data
 | IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2 | devices, rules, models and the standard cells that set the template |
 | Magic | draws the cells (gen/build.tcl) |
 | Netgen | compares the generated and the hand-written netlists in the tests |
-| ngspice | benches, the fits of size/fit.tcl and the tests |
+| ngspice | benches, the fits of size/fit.tcl, the stack factors of size/stack.tcl and the tests |
 | KLayout, with its Python module in $PYTHON_EXE | reads the template from the kit (tools/read_template.py) |
 | Tcl 8.6 with tcllib and tcltest | generator support and the test suite |
 | python3 (3.11 or newer) | reads the specification through tomllib, and runs the group study (study/group/run.py) |

@@ -7,15 +7,20 @@
 | csl_inv_1 | Y = !A | I0 = 10 uA | 10 sites (4.80 um) | 18.14 um2 | sg13g2_inv_1, 3 sites, 5.44 um2 | 3.3 |
 | csl_inv_2 | Y = !A | 2 I0 = 20 uA | 18 sites (8.64 um) | 32.66 um2 | sg13g2_inv_2, 4 sites, 7.26 um2 | 4.5 |
 | csl_inv_4 | Y = !A | 4 I0 = 40 uA | 31 sites (14.88 um) | 56.25 um2 | sg13g2_inv_4, 6 sites, 10.89 um2 | 5.2 |
+| csl_nand2_1 | Y = !(A & B) | I0 = 10 uA | 28 sites (13.44 um) | 50.80 um2 | sg13g2_nand2_1, 4 sites, 7.26 um2 | 7.0 |
+| csl_nand3_1 | Y = !(A & B & C) | I0 = 10 uA | 56 sites (26.88 um) | 101.61 um2 | sg13g2_nand3_1, 5 sites, 9.07 um2 | 11.2 |
+| csl_nor2_1 | Y = !(A \| B) | I0 = 10 uA | 17 sites (8.16 um) | 30.85 um2 | sg13g2_nor2_1, 4 sites, 7.26 um2 | 4.2 |
 | csl_bias | IREF into VBN, VBP out | mirrors IREF | 63 sites (30.24 um) | 114.31 um2 | none | |
 | csl_biascap | hold capacitor on VBP | none | 64 sites (30.72 um) | 116.12 um2 | none | |
 
 Every cell is 3.78 um high, on the kit's CoreSite, with VDD and VSS rails on Metal1 and the kit's
 tap strips under both rails, so no tap cell is needed. An inverter draws its bias current in
-both states, so its static power is I times VDD: 12 uW, 24 uW and 48 uW at tt (1.2 V). The
-kit's inverters draw leakage only. One csl_bias with its three csl_biascap serves 16 units of
-I0, which adds 28.9 um2 to each unit (see Group supply). The widths of csl_inv_2 and csl_inv_4 are set by the NMOS row, where ML is drawn in
-6 and 12 fingers.
+both states, so its static power is I times VDD: 12 uW, 24 uW and 48 uW at tt (1.2 V), and
+12 uW for each gate. The kit's cells draw leakage only. One csl_bias with its three csl_biascap serves 16 units of
+I0, which adds 28.9 um2 to each unit (see Group supply). Every CSL cell's width is set by its
+NMOS row, where the logic devices lie side by side in fingers of at most 0.67 um. Each device of a
+NAND stack is as wide as the stack is deep times the inverter's ML, so csl_nand3_1 carries three
+devices of nine fingers and is the widest gate at 56 sites.
 
 ## Pins
 
@@ -24,6 +29,10 @@ I0, which adds 28.9 um2 to each unit (see Group supply). The widths of csl_inv_2
 | csl_inv_1, csl_inv_2, csl_inv_4 | A | Metal1 | input | CSL |
 | csl_inv_1, csl_inv_2, csl_inv_4 | Y | Metal1 | output | CSL |
 | csl_inv_1, csl_inv_2, csl_inv_4 | VBP | Metal2, track at x = 0.24 um | input | bias |
+| csl_nand2_1, csl_nor2_1 | A, B | Metal1 | input | CSL |
+| csl_nand3_1 | A, B, C | Metal1 | input | CSL |
+| csl_nand2_1, csl_nand3_1, csl_nor2_1 | Y | Metal1 | output | CSL |
+| csl_nand2_1, csl_nand3_1, csl_nor2_1 | VBP | Metal2, track at x = 0.24 um | input | bias |
 | csl_bias | VBN | Metal2, track at x = 0.72 um | input | reference current, 10 uA |
 | csl_bias | VBP | Metal2, track at x = 0.24 um | output | bias |
 | csl_biascap | VBP | Metal2, track at x = 0.24 um | inout | bias |
@@ -41,12 +50,25 @@ I0, which adds 28.9 um2 to each unit (see Group supply). The widths of csl_inv_2
 | csl_inv_4 | MP | current source | 9.6 | 1.0 | 8 unit fingers |
 | csl_inv_4 | MD | load diode | 1.35 | 0.5 | 3 |
 | csl_inv_4 | ML | logic device | 7.92 | 0.5 | 12 |
+| csl_nand2_1 | MP, MD | as in csl_inv_1 | | | |
+| csl_nand2_1 | MLA | stack, gate A, drain on Y | 4.02 | 0.5 | 6 |
+| csl_nand2_1 | MLB | stack, gate B, source on VSS | 4.02 | 0.5 | 6 |
+| csl_nand3_1 | MP, MD | as in csl_inv_1 | | | |
+| csl_nand3_1 | MLA | stack, gate A, drain on Y | 6.03 | 0.5 | 9 |
+| csl_nand3_1 | MLB | stack, gate B | 6.03 | 0.5 | 9 |
+| csl_nand3_1 | MLC | stack, gate C, source on VSS | 6.03 | 0.5 | 9 |
+| csl_nor2_1 | MP, MD | as in csl_inv_1 | | | |
+| csl_nor2_1 | MLA, MLB | logic devices, gates A and B | 2.01 each | 0.5 | 3 each |
 | csl_bias | MN0 | NMOS diode on VBN | 1.98 | 2.5 | 3 |
 | csl_bias | MN1 | NMOS mirror into VBP | 2.01 | 2.5 | 3 |
 | csl_bias | MP0 | PMOS diode on VBP | 2.4 | 1.0 | 2 unit fingers |
 | csl_bias | MP1 | MOS capacitor, VBP to VDD | 22.8 | 1.0 | 19 |
 | csl_biascap | XCP | PMOS capacitor, gate on VBP, channel on VDD | 7.2 | 4.52 | 6 |
 | csl_biascap | XCN | NMOS capacitor, gate on VDD, channel on VBP | 4.02 | 4.52 | 6 |
+
+The inner nodes of a NAND stack (N1 between MLA and MLB, N2 between MLB and MLC) run on
+Metal2 lines over the NMOS row, which the LEF gives as obstructions. Metal1 cannot carry them
+along the row, because the drains that rise to the output strap cross it.
 
 A unit finger is 1.2 um by 1 um and carries 5 uA. Every current source is a whole number of unit
 fingers, so its ratio to the csl_bias diode is exact. The mirror output MN1 is 1.5% wider than
@@ -78,10 +100,30 @@ MD and ML are sized by Table I of "Digital circuit techniques for mixed analog/d
 applications" (Saez, Kayal, Declercq and Schneider, Section II). The diode's beta follows from
 the bias current I and the target VOH, beta_D = 2 n I / (VOH - Vt)^2, and the logic device's from
 the ratio Gv = beta_L / beta_D. Widths are rounded to whole 10 nm fingers of at most 0.67 um,
-so the drawn Gv of csl_inv_1 is 5.91. The library's inverters are drawn at VOH = 0.60 V and
+so the drawn Gv of csl_inv_1 is 5.91. The library's inverters and gates are drawn at VOH = 0.60 V and
 Gv = 5.9 at tt, 27 C. The high noise margin is least at -40 C, where Vt is highest, and a higher
 VOH would raise the supply step at ss, which is 3.9% at 0.60 V. Gv = 5.9 is the largest ratio
 whose ML fits three fingers in the NMOS row of csl_inv_1, which keeps that cell at 10 sites.
+
+A NAND's logic devices are in series, and the stack must have the beta that Gv asks for. In
+the bulk-referenced square law, k equal devices in series with one gate voltage act as one
+device of 1/k their beta, so each device is drawn k times as wide as the inverter's ML. The
+upper devices' sources sit above VSS, which raises their threshold, and size/stack.tcl
+measures that rather than assuming the law holds. It runs ngspice at tt, 27 C on a stack of
+two and of three devices, each k times as wide as the Table I ML, with the gates at VOH and the
+drain at the Table I VOL, and gives the width factor that makes the stack carry the current of
+one ML. The result, size/fits/stack.tcl, is read by the generator.
+
+| stack | inner nodes (mV) | vth from the top device down (V) | threshold rise of the top device | width factor |
+|---|---|---|---|---|
+| NAND2 | 12.9 | 0.2898, 0.2882 | 1.59 mV | 0.99987 |
+| NAND3 | 17.3, 8.5 | 0.2903, 0.2893, 0.2882 | 2.14 mV | 0.99987 |
+
+The rise of 1.59 mV agrees with (n - 1) Vx = 0.115 x 12.9 mV = 1.48 mV from the fit, and the
+factor is 1 within 0.02%, as the square law predicts, so the stacks are drawn at 4.02 um and
+6.03 um. In a DC run of the schematics on csl_bias at tt, 27 C (tests/stack.test), csl_nand2_1
+and csl_nand3_1 with every input high sit at 26.37 mV, as csl_inv_1 does, and a NAND2 stack
+that keeps the inverter's width sits at 56.5 mV. A NOR2 is two inverter MLs in parallel.
 
 Vt, n and beta of sg13_lv_nmos come from size/fit.tcl (`make fits`), which sweeps a
 diode-connected device of 1 um by 0.5 um with its source at 0, 0.2 and 0.4 V, and fits sqrt(I)
