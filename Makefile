@@ -36,13 +36,16 @@ fits: fresh-fits
 	cp build/fits/*.tcl size/fits/
 
 # the generator's largest inverter, a 4 I0 inverter and the largest NAND3 (10 uA; 15 uA needs
-# 84 sites) at the library's Gv and VOH, through drc, lvs and lef
-DRIVES = inv:40 inv:90 nand3:10
+# 84 sites) at the library's Gv and VOH, and the narrowest fingers that it accepts (diode and
+# stack fingers of 0.30 um to 0.51 um at the highest VOH), through drc, lvs and lef;
+# each point is NAME:KIND:I:GV:VOH
+DRIVES = csl_inv_i40:inv:40u:5.9:0.60 csl_inv_i90:inv:90u:5.9:0.60 csl_nand3_i10:nand3:10u:5.9:0.60 \
+	csl_nand3_narrow:nand3:10u:1:0.622
 drives:
 	@mkdir -p $(LOGS)
 	@for drive in $(DRIVES); do \
-	    kind=$${drive%%:*}; current=$${drive##*:}; \
-	    $(MAGIC) gen/build.tcl --out build/drives --name csl_$${kind}_i$$current --kind $$kind --current $${current}u --gv 5.9 \
+	    set -- $$(echo $$drive | tr : ' '); \
+	    $(MAGIC) gen/build.tcl --out build/drives --name $$1 --kind $$2 --current $$3 --gv $$4 --voh $$5 \
 	        < /dev/null > $(LOGS)/drives.log 2>&1 || { grep -a '^build:' $(LOGS)/drives.log || tail -20 $(LOGS)/drives.log; exit 1; }; \
 	    grep -a '^built' $(LOGS)/drives.log; \
 	done

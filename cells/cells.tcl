@@ -9,7 +9,6 @@ set sizing {
     logic {l 0.5}
     design {corner tt temp 27}
     voh 0.60
-    min_width 0.15
     iref 10e-6
     bias_mirror {w 0.66 w_out 0.67 l 2.5 nf 3}
     bias_cap {w 1.2 l 1.0 nf 19}

@@ -58,11 +58,13 @@ proc csl::plan {name kind current gv voh sizing} {
     if {[dict get $unit w] > $pmax} {
         error "$who: the unit source finger of [dict get $unit w] um is taller than the PMOS row ($pmax um)"
     }
-    set least [dict get $sizing min_width]
+    # a finger narrower than a contact and its Activ enclosure gets the generator's dog-bone
+    # ends, which break Act.b and Gat.d beside the gate bar
+    set least [expr {[r cont] + 2 * [r cont_activ_enclosure]}]
     lassign [fingers [expr {$ratio_d * [dict get $diode l]}] $nmax] nf_d w_d
-    if {$w_d < $least} {
+    if {$w_d < $least - 1e-9} {
         set highest [expr {$vt + sqrt(2 * [dict get $fit n] * $current * [dict get $diode l] / ([dict get $fit kp] * $least))}]
-        error "$who: VOH = $voh is out of range, at I = [microamps $current] the diode would be $w_d um wide, under the kit's $least um; VOH must lie between $where and [format %.3f $highest] V"
+        error "$who: VOH = $voh is out of range, at I = [microamps $current] the diode would be $w_d um wide, under the [format %.2f $least] um of a contacted finger; VOH must lie between $where and [format %.3f $highest] V"
     }
     set width_d [expr {$nf_d * $w_d}]
     set width_ml [expr {$gv * $width_d * [dict get $logic l] / [dict get $diode l]}]
@@ -102,16 +104,26 @@ proc csl::logic {name kind current gv voh sizing} {
     dict with plan {}
     set limit [spec::get max_sites]
     if {$sites > $limit} {
+        # smaller currents whose diode is too narrow are out of range too
         set unit_current [dict get $unit current]
+        set smallest 0
         set largest 0
         for {set count 1} {$count < $units} {incr count} {
-            if {[dict get [plan $name $kind [expr {$count * $unit_current}] $gv $voh $sizing] sites] > $limit} break
+            if {[catch {plan $name $kind [expr {$count * $unit_current}] $gv $voh $sizing} smaller]} continue
+            if {[dict get $smaller sites] > $limit} break
+            if {$smallest == 0} {
+                set smallest $count
+            }
             set largest $count
         }
         if {$largest == 0} {
             error "$who: GV = $gv and VOH = $voh are out of range together, at I = [microamps $current] they need $sites sites, past the limit of $limit sites"
         }
-        error "$who: I = [microamps $current] is out of range, it needs $sites sites, past the limit of $limit; at Gv = $gv and VOH = $voh V, I must be [microamps $unit_current] to [microamps [expr {$largest * $unit_current}]]"
+        set range [microamps [expr {$smallest * $unit_current}]]
+        if {$largest > $smallest} {
+            append range " to [microamps [expr {$largest * $unit_current}]]"
+        }
+        error "$who: I = [microamps $current] is out of range, it needs $sites sites, past the limit of $limit; at Gv = $gv and VOH = $voh V, I must be $range"
     }
     set edge [r edge]
 

@@ -3,9 +3,9 @@ namespace eval draw {
     variable pins {}
     # kit rules used by the channel between the NMOS and PMOS rows, um
     variable rule [dict create \
-        poly_to_activ 0.07 cont 0.16 cont_poly_enclosure 0.07 \
+        poly_to_activ 0.07 cont 0.16 cont_poly_enclosure 0.07 cont_activ_enclosure 0.07 \
         m1_space 0.18 activ_space 0.21 via1 0.19 via1_m1_end 0.05 via1_m1_side 0.01 \
-        poly_bar 0.18 edge 0.20 m2_width 0.20]
+        poly_bar 0.18 edge 0.20 m2_width 0.20 m1_area 0.09]
 }
 
 proc draw::r {key} {
@@ -155,7 +155,14 @@ proc draw::wire_columns {geometry channel {lines {}}} {
             }
         } elseif {[dict exists $lines $net]} {
             set y [dict get $lines $net]
-            column $geometry $k [expr {min($mid, $y - $reach)}] [expr {max($mid, $y + $reach)}]
+            set y0 [expr {min($mid, $y - $reach)}]
+            set y1 [expr {max($mid, $y + $reach)}]
+            # a narrow finger's contacts leave too little metal1 for the area rule
+            set length [snap [expr {[r m1_area] / ([r cont] + 0.10) + 0.005}]]
+            if {$y1 - $y0 < $length} {
+                set y1 [expr {$y0 + $length}]
+            }
+            column $geometry $k $y0 $y1
             set xc [expr {[lindex [dict get $geometry columns] $k] + [r cont] / 2.0}]
             via1 $xc $y
             dict lappend edges $net $xc

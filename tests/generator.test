@@ -21,7 +21,7 @@ test generator-part-unit {a current between two whole numbers of unit sources is
 
 test generator-past-width {one unit source past the 64-site limit is refused} -body {
     build-cells past_width --name csl_inv_t --current 95u --gv 5.9
-} -result {1 {build: csl::inv csl_inv_t: I = 95 uA is out of range, it needs 65 sites, past the limit of 64; at Gv = 5.9 and VOH = 0.60 V, I must be 5 uA to 90 uA} {}}
+} -result {1 {build: csl::inv csl_inv_t: I = 95 uA is out of range, it needs 65 sites, past the limit of 64; at Gv = 5.9 and VOH = 0.60 V, I must be 10 uA to 90 uA} {}}
 
 test generator-at-width {the largest current that fits is drawn} -body {
     build-cells at_width --name csl_inv_t --current 90u --gv 5.9
@@ -31,19 +31,24 @@ test generator-gv-past-width {a Gv too large for the row is refused by name} -bo
     lrange [build-cells gv_wide --name csl_inv_t --current 10u --gv 400] 0 1
 } -result {1 {build: csl::inv csl_inv_t: GV = 400 and VOH = 0.60 are out of range together, at I = 10 uA they need 377 sites, past the limit of 64 sites}}
 
-# Vt is 0.2665 V at tt, 27 C. The diode of 10 uA is 0.1438 um wide at VOH = 0.78 V, which
-# rounds to 0.14 um, and 0.1487 um at 0.77 V, which rounds to the kit's 0.15 um.
+# Vt is 0.2665 V at tt, 27 C. The diode of 10 uA is 0.2950 um wide at VOH = 0.625 V, which
+# rounds to 0.29 um, and 0.3000 um at 0.622 V, the 0.30 um of a contact and its Activ
+# enclosure. A narrower finger gets dog-bone ends that break the kit's DRC.
 test generator-voh-at-vt {a target VOH below Vt is refused} -body {
     build-cells voh_low --name csl_inv_t --current 10u --gv 5.9 --voh 0.26
 } -result {1 {build: csl::inv csl_inv_t: VOH = 0.26 is out of range, VOH must be a voltage above Vt (0.267 V at tt, 27 C)} {}}
 
-test generator-voh-past-width {a target VOH whose diode is under the kit's width is refused} -body {
-    build-cells voh_high --name csl_inv_t --current 10u --gv 5.9 --voh 0.78
-} -result {1 {build: csl::inv csl_inv_t: VOH = 0.78 is out of range, at I = 10 uA the diode would be 0.14 um wide, under the kit's 0.15 um; VOH must lie between Vt (0.267 V at tt, 27 C) and 0.769 V} {}}
+test generator-voh-past-width {a target VOH whose diode is narrower than a contacted finger is refused} -body {
+    build-cells voh_high --name csl_inv_t --current 10u --gv 5.9 --voh 0.625
+} -result {1 {build: csl::inv csl_inv_t: VOH = 0.625 is out of range, at I = 10 uA the diode would be 0.29 um wide, under the 0.30 um of a contacted finger; VOH must lie between Vt (0.267 V at tt, 27 C) and 0.622 V} {}}
 
-test generator-voh-at-width {the highest VOH whose diode rounds to the kit's width is drawn} -body {
-    lindex [build-cells voh_top --name csl_inv_t --current 10u --gv 5.9 --voh 0.77] 0
+test generator-voh-at-width {the highest VOH whose diode is a contacted finger is drawn} -body {
+    lindex [build-cells voh_top --name csl_inv_t --current 10u --gv 5.9 --voh 0.622] 0
 } -result 0
+
+test generator-unit-current {one unit source, whose diode is too narrow at VOH 0.60 V, is refused} -body {
+    build-cells unit_current --name csl_inv_t --current 5u --gv 5.9
+} -result {1 {build: csl::inv csl_inv_t: VOH = 0.60 is out of range, at I = 5 uA the diode would be 0.17 um wide, under the 0.30 um of a contacted finger; VOH must lie between Vt (0.267 V at tt, 27 C) and 0.518 V} {}}
 
 test generator-voh-garbled {a VOH that is not a number is refused} -body {
     build-cells voh_garbled --name csl_inv_t --current 10u --gv 5.9 --voh high
@@ -75,7 +80,7 @@ test generator-cap-garbled {a width that is not a number is refused} -body {
 # and 10 uA, 56 sites. Two NOR2 devices of the inverter's width fit up to 45 uA.
 test generator-nand3-past-width {a NAND3 one unit source past the largest that fits is refused} -body {
     build-cells nand3_wide --name csl_nand3_t --kind nand3 --current 15u --gv 5.9
-} -result {1 {build: csl::nand3 csl_nand3_t: I = 15 uA is out of range, it needs 84 sites, past the limit of 64; at Gv = 5.9 and VOH = 0.60 V, I must be 5 uA to 10 uA} {}}
+} -result {1 {build: csl::nand3 csl_nand3_t: I = 15 uA is out of range, it needs 84 sites, past the limit of 64; at Gv = 5.9 and VOH = 0.60 V, I must be 10 uA} {}}
 
 test generator-nand3-at-width {the largest NAND3 that fits is drawn} -body {
     build-cells nand3_top --name csl_nand3_t --kind nand3 --current 10u --gv 5.9
@@ -83,7 +88,7 @@ test generator-nand3-at-width {the largest NAND3 that fits is drawn} -body {
 
 test generator-nor2-past-width {a NOR2 one unit source past the largest that fits is refused} -body {
     build-cells nor2_wide --name csl_nor2_t --kind nor2 --current 50u --gv 5.9
-} -result {1 {build: csl::nor2 csl_nor2_t: I = 50 uA is out of range, it needs 68 sites, past the limit of 64; at Gv = 5.9 and VOH = 0.60 V, I must be 5 uA to 45 uA} {}}
+} -result {1 {build: csl::nor2 csl_nor2_t: I = 50 uA is out of range, it needs 68 sites, past the limit of 64; at Gv = 5.9 and VOH = 0.60 V, I must be 10 uA to 45 uA} {}}
 
 test generator-nor2-at-width {the largest NOR2 that fits is drawn} -body {
     lindex [build-cells nor2_top --name csl_nor2_t --kind nor2 --current 45u --gv 5.9] 0
@@ -115,7 +120,7 @@ test generator-library {every library cell is drawn, with every view} -body {
     build-cells library
 } -result {0 {} {csl_bias.cdl csl_bias.gds csl_bias.lef csl_bias.v csl_biascap.cdl csl_biascap.gds csl_biascap.lef csl_biascap.v csl_inv_1.cdl csl_inv_1.gds csl_inv_1.lef csl_inv_1.v csl_inv_2.cdl csl_inv_2.gds csl_inv_2.lef csl_inv_2.v csl_inv_4.cdl csl_inv_4.gds csl_inv_4.lef csl_inv_4.v csl_nand2_1.cdl csl_nand2_1.gds csl_nand2_1.lef csl_nand2_1.v csl_nand3_1.cdl csl_nand3_1.gds csl_nand3_1.lef csl_nand3_1.v csl_nor2_1.cdl csl_nor2_1.gds csl_nor2_1.lef csl_nor2_1.v}}
 
-foreach folder {unknown gv_low gv_one part_unit past_width at_width gv_wide voh_low voh_high voh_top voh_garbled garbled cap_wide cap_short cap_most cap_garbled nand3_wide nand3_top nor2_wide nor2_top nand2_gv nand2_part xor_kind no_stack library} {
+foreach folder {unknown gv_low gv_one part_unit past_width at_width gv_wide voh_low voh_high voh_top voh_garbled garbled cap_wide cap_short cap_most cap_garbled unit_current nand3_wide nand3_top nor2_wide nor2_top nand2_gv nand2_part xor_kind no_stack library} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
 cleanupTests

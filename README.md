@@ -11,7 +11,7 @@ Every cell is drawn by Tcl procedures in Magic from the kit's device generators,
 | `make` | builds every cell of cells/cells.tcl into build/: GDS, CDL, LEF and Verilog |
 | `make test` | builds and extracts the cells, runs the tcltest suite (tests/all.tcl), fits sg13_lv_nmos afresh, checks the drive range and runs `signoff run signoff/sg13g2_csl.toml` |
 
-Other targets: `make cell NAME=csl_nand2_x KIND=nand2 I=15u GV=3 VOH=0.6` draws a new gate into build/cell (KIND is inv, nand2, nand3 or nor2, inv by default; VOH is optional, 0.60 V by default), `make drives` draws the generator's largest inverter and NAND3 and runs drc, lvs and lef on them, `make extract` writes the netlists that the tests simulate, `make fits` runs size/fit.tcl and size/stack.tcl and copies the fits and stack factors over size/fits/, `make views` copies the rebuilt LEF and Verilog over the committed ones, `make signoff` runs the sign-off alone, `make levels RUN="..."` writes doc/levels.md, the worst level and margin of each cell, from the runs of the last sign-off, and `make study` runs the group supply study of doc/group_study.md into build/study.
+Other targets: `make cell NAME=csl_nand2_x KIND=nand2 I=15u GV=3 VOH=0.6` draws a new gate into build/cell (KIND is inv, nand2, nand3 or nor2, inv by default; VOH is optional, 0.60 V by default), `make drives` draws the generator's largest inverter and NAND3 and a NAND3 of its narrowest fingers, and runs drc, lvs and lef on them, `make extract` writes the netlists that the tests simulate, `make fits` runs size/fit.tcl and size/stack.tcl and copies the fits and stack factors over size/fits/, `make views` copies the rebuilt LEF and Verilog over the committed ones, `make signoff` runs the sign-off alone, `make levels RUN="..."` writes doc/levels.md, the worst level and margin of each cell, from the runs of the last sign-off, and `make study` runs the group supply study of doc/group_study.md into build/study.
 
 A gate is sized from its current I, the ratio Gv = beta_L / beta_D and a target VOH at tt, 27 C, through Table I of "Digital circuit techniques for mixed analog/digital circuits applications" (size/table1.tcl) with the fit of sg13_lv_nmos in size/fits/. In a NAND, each device of the series stack is widened by the stack's depth and by a factor that size/stack.tcl measures in ngspice, so that the stack has the beta that Gv asks for. The generator refuses a parameter out of range with a message that names it and its range.
 

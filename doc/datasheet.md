@@ -103,7 +103,11 @@ the ratio Gv = beta_L / beta_D. Widths are rounded to whole 10 nm fingers of at 
 so the drawn Gv of csl_inv_1 is 5.91. The library's inverters and gates are drawn at VOH = 0.60 V and
 Gv = 5.9 at tt, 27 C. The high noise margin is least at -40 C, where Vt is highest, and a higher
 VOH would raise the supply step at ss, which is 3.9% at 0.60 V. Gv = 5.9 is the largest ratio
-whose ML fits three fingers in the NMOS row of csl_inv_1, which keeps that cell at 10 sites.
+whose ML fits three fingers in the NMOS row of csl_inv_1, which keeps that cell at 10 sites. The
+generator refuses a diode finger narrower than 0.30 um, a contact and its Activ enclosure,
+because the kit's device generator gives a narrower finger dog-bone ends that break Act.b and
+Gat.d beside the gate bar. At VOH = 0.60 V that sets the least current at 10 uA: one unit
+source of 5 uA would need a 0.17 um diode. `make drives` checks both ends of the range.
 
 A NAND's logic devices are in series, and the stack must have the beta that Gv asks for. In
 the bulk-referenced square law, k equal devices in series with one gate voltage act as one
