@@ -42,9 +42,14 @@ First review
        fingers of the csl_bias diode (5 uA each). The cell width limit is 64 sites.
      - Tests ``generator-past-width`` (95 uA at Gv = 5.9 and VOH = 0.60 V needs 65 sites and is
        refused, naming I and its range), ``generator-at-width`` (90 uA is drawn),
-       ``generator-part-unit``, ``generator-gv-past-width`` and ``generator-voh-past-width``. The
-       drives run takes inverters of 40 uA (4 I0) and 90 uA through signoff's drc, lvs and lef
-       checks, in CI, and csl_inv_4 passes every drawn check of the signoff run.
+       ``generator-part-unit``, ``generator-gv-past-width``, ``generator-voh-past-width`` and, for
+       the gates, ``generator-nand3-past-width`` and ``generator-nor2-past-width``. The drives run
+       takes inverters of 40 uA (4 I0) and 90 uA, the largest NAND3 (10 uA) and a NAND3 of the
+       narrowest fingers that the generator accepts through signoff's drc, lvs and lef checks, in
+       CI, and csl_inv_4 passes every drawn check of the signoff run. A diode finger under 0.30 um
+       broke Act.b and Gat.d (a 5 uA inverter, drawn from the generator in a check of the range
+       ends), so such fingers are refused (``generator-voh-past-width``,
+       ``generator-unit-current``).
    * - R3
      - The characterisation fixture shares the cell's VDD, so the bias branch adds 10 to 20 uA to
        the gate's own 10 uA and the leakage is 2 to 3 times too high.
