@@ -51,11 +51,13 @@ drives:
 	done
 	signoff run signoff/sg13g2_csl_drives.toml --only drc,lvs,lef
 
-# every CSL cell's worst level and margin, from the runs of the last signoff run
+# every CSL cell's worst level and margin, from the runs of the last signoff run; the benches
+# print one value for each cell or cell input, voh_table1 one for each cell
 LEVEL_ROWS = voh,vol,swing,supply_step,nmh,nml,nmh_mismatch,nml_mismatch,voh_table1
 levels:
-	@tclsh tools/worst.tcl --runs build/signoff/sg13g2_csl/spec --limits signoff/sg13g2_csl.limits.toml \
-	    --cells $$(tclsh tools/cell_names.tcl --logic | paste -sd,) --rows $(LEVEL_ROWS) \
+	@entries=$$(tclsh tools/cell_names.tcl --inputs) || exit 1; \
+	tclsh tools/worst.tcl --runs build/signoff/sg13g2_csl/spec --limits signoff/sg13g2_csl.limits.toml \
+	    --cells $$(echo $$entries | tr ' ' ,) --rows $(LEVEL_ROWS) --cell-rows voh_table1 \
 	    --run "$${RUN:-the last signoff run}" > build/levels.md
 	mv build/levels.md doc/levels.md
 

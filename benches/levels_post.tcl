@@ -59,14 +59,14 @@ set corner [setting SIGNOFF_CORNER]
 set temp [setting SIGNOFF_TEMP]
 set cells [readings [file join [setting SIGNOFF_DIR] run.log]]
 
-# the diode carries the whole source current in the high state, so Table I takes the measured one
+# The diode carries the whole source current in the high state, so Table I takes the measured
+# one. VOH depends only on MD and that current, so a NAND or NOR needs no stack beta here.
 if {[catch {
     set fit [table1::fit $fits $corner $temp]
     dict for {cell figures} $cells {
-        set drawn [table1::drawn_betas [file join $schematics $cell.cdl] $fit]
-        set levels [table1::levels [dict get $figures ioh] [dict get $drawn gv] [dict get $drawn beta_d] $fit]
+        set beta_d [table1::drawn_diode [file join $schematics $cell.cdl] $fit]
         set simulated [dict get $figures voh]
-        set error [expr {([dict get $levels voh] - $simulated) / $simulated * 100}]
+        set error [expr {([table1::voh [dict get $figures ioh] $beta_d $fit] - $simulated) / $simulated * 100}]
         puts "voh_table1_error_pct = [format %.4g $error]"
     }
 } message]} {

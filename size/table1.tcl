@@ -49,13 +49,9 @@ proc table1::check {current gv} {
 # copy of Table I where the two differ.
 proc table1::levels {current gv beta_d fit} {
     check $current $gv
-    number $beta_d beta_D
-    if {$beta_d <= 0} {
-        error "table1: beta_D = $beta_d is out of range, beta_D must be positive"
-    }
     set vt [dict get $fit vt]
     set n [dict get $fit n]
-    set overdrive [expr {sqrt(2 * $n * $current / $beta_d)}]
+    set overdrive [expr {[voh $current $beta_d $fit] - $vt}]
     set inverse [expr {1.0 / $gv}]
     set low_share [expr {1 - sqrt(1 - $inverse)}]
 
@@ -72,6 +68,19 @@ proc table1::levels {current gv beta_d fit} {
     dict set levels vih [expr {$vt + $overdrive * sqrt($inverse) * (1 + $n) / sqrt($n * $n + 2 * $n)}]
     dict set levels vih_printed [expr {$vt + $overdrive * sqrt($inverse) * (1 + $n) / sqrt(2 * $n + 1)}]
     return $levels
+}
+
+# VOH of any CSL gate: the logic network is off, so the diode carries the whole source current
+proc table1::voh {current beta_d fit} {
+    number $current I
+    number $beta_d beta_D
+    if {$current <= 0} {
+        error "table1: I = $current is out of range, I must be positive"
+    }
+    if {$beta_d <= 0} {
+        error "table1: beta_D = $beta_d is out of range, beta_D must be positive"
+    }
+    return [expr {[dict get $fit vt] + sqrt(2 * [dict get $fit n] * $current / $beta_d)}]
 }
 
 # beta of the diode and of the logic device for a target VOH
@@ -97,8 +106,9 @@ proc table1::si {text} {
     error "table1: $text is not a size"
 }
 
-# total W and L in m of each device of a cell's CDL, by name
-proc table1::drawn {path} {
+# total W and L in m of each device of a cell's CDL, by name; the devices named in required
+# must be there
+proc table1::drawn {path {required {D L}}} {
     if {![file readable $path]} {
         error "table1: $path: file not found"
     }
@@ -113,7 +123,7 @@ proc table1::drawn {path} {
         }
         dict set devices $name [dict create w [si $w] l [si $l]]
     }
-    foreach name {D L} {
+    foreach name $required {
         if {![dict exists $devices $name]} {
             error "table1: $path has no device M$name"
         }
@@ -127,4 +137,10 @@ proc table1::drawn_betas {path fit} {
     set ratio_d [expr {[dict get $devices D w] / [dict get $devices D l]}]
     set ratio_l [expr {[dict get $devices L w] / [dict get $devices L l]}]
     return [dict create beta_d [expr {[dict get $fit kp] * $ratio_d}] gv [expr {$ratio_l / $ratio_d}]]
+}
+
+# beta_D of a drawn cell of any kind, from MD alone
+proc table1::drawn_diode {path fit} {
+    set devices [drawn $path D]
+    return [expr {[dict get $fit kp] * [dict get $devices D w] / [dict get $devices D l]}]
 }

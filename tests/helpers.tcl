@@ -99,6 +99,8 @@ proc run-deck {deck netlists {kit 0}} {
     close $fd
     set fd [open [file join $folder deck.sp] w]
     puts $fd [lindex $lines 0]
+    # the kit's OSDI models take their thread count from this option, not from -D or OMP_NUM_THREADS
+    puts $fd ".options num_threads=1"
     foreach path $netlists {
         puts $fd ".include [file normalize $path]"
     }

@@ -5,8 +5,9 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set post_script [file join $test_root benches levels_post.tcl]
 set post_folder [file join [temporaryDirectory] levels_post]
 
-# a run folder with the given run.log, a fit of round numbers and two cells' schematics;
-# gives the exit status and the output of the post script
+# a run folder with the given run.log, a fit of round numbers, two inverters' schematics, a
+# NAND2's with its series stack and one without MD; gives the exit status and the output of
+# the post script
 proc post-run {log args} {
     global env post_script post_folder
     file delete -force $post_folder
@@ -23,6 +24,16 @@ proc post-run {log args} {
         puts $fd "ML Y A VSS VSS sg13_lv_nmos m=1 w=$ml l=500n ng=1"
         close $fd
     }
+    set fd [open [file join $post_folder cells csl_gate.cdl] w]
+    puts $fd "MP Y VBP VDD VDD sg13_lv_pmos m=1 w=2.4u l=1u ng=2"
+    puts $fd "MD Y Y VSS VSS sg13_lv_nmos m=1 w=750n l=500n ng=1"
+    puts $fd "MLA Y A N1 VSS sg13_lv_nmos m=1 w=4u l=500n ng=2"
+    puts $fd "MLB N1 B VSS VSS sg13_lv_nmos m=1 w=4u l=500n ng=2"
+    close $fd
+    set fd [open [file join $post_folder cells csl_nodiode.cdl] w]
+    puts $fd "MP Y VBP VDD VDD sg13_lv_pmos m=1 w=2.4u l=1u ng=2"
+    puts $fd "MLA Y A VSS VSS sg13_lv_nmos m=1 w=2u l=500n ng=1"
+    close $fd
     set saved [array get env SIGNOFF_*]
     array set env [list SIGNOFF_DIR $post_folder SIGNOFF_CORNER tt SIGNOFF_TEMP 27]
     array set env $args
@@ -47,6 +58,18 @@ test post-order {the other order of the cells gives the other order of the figur
     post-run "voh_csl_two_v = 0.6\nioh_csl_two_a = 20e-6\nvoh_csl_one_v = 0.6\nioh_csl_one_a = 12.5e-6"
 } -result {0 {voh_table1_error_pct = -2.86
 voh_table1_error_pct = 2.705}}
+
+# csl_gate has no ML: beta_D = 3e-4 x 1.5 = 4.5e-4, and 15 uA gives sqrt(0.08) = 0.282843 V,
+# VOH 0.582843 V against 0.570 V: +2.2532%.
+test post-gate {a gate's VOH from MD alone, between two inverters} -body {
+    post-run "voh_csl_one_v = 0.6\nioh_csl_one_a = 12.5e-6\nvoh_csl_gate_v = 0.57\nioh_csl_gate_a = 15e-6\nvoh_csl_two_v = 0.6\nioh_csl_two_a = 20e-6"
+} -result {0 {voh_table1_error_pct = 2.705
+voh_table1_error_pct = 2.253
+voh_table1_error_pct = -2.86}}
+
+test post-no-diode {a schematic without MD fails} -body {
+    post-run "voh_csl_nodiode_v = 0.6\nioh_csl_nodiode_a = 12.5e-6"
+} -match glob -result {1 {levels_post: table1: *csl_nodiode.cdl has no device MD}}
 
 test post-no-current {a cell without its current fails} -body {
     post-run "voh_csl_one_v = 0.6"

@@ -58,6 +58,27 @@ test table1-cdl-without-diode {a schematic without MD fails} -setup {
     removeFile lacking.cdl
 } -returnCodes error -match glob -result {table1: *lacking.cdl has no device MD}
 
+test table1-voh-hand {VOH of any gate from its current and beta_D, the same point} -body {
+    within [table1::voh 12e-6 2.4e-4 $table_hand] 0.64641 1e-5
+} -result within
+
+test table1-voh-no-current {a current of zero is refused} -body {
+    table1::voh 0 2.4e-4 $table_hand
+} -returnCodes error -result {table1: I = 0 is out of range, I must be positive}
+
+# MD of csl_nand3_1 is 340 nm by 500 nm, and the stack has no ML
+test table1-drawn-diode {beta_D of a NAND3 from its MD alone} -body {
+    within [table1::drawn_diode [file join $test_root cells csl_nand3_1.cdl] $table_hand] 2.04e-4 1e-9
+} -result within
+
+test table1-diode-missing {a schematic without MD fails, also where only MD is needed} -setup {
+    set lacking [edited-copy [file join $test_root cells csl_nand3_1.cdl] lacking.cdl {^MD .*$} {}]
+} -body {
+    table1::drawn_diode $lacking $table_hand
+} -cleanup {
+    removeFile lacking.cdl
+} -returnCodes error -match glob -result {table1: *lacking.cdl has no device MD}
+
 # Each expression against an ngspice DC sweep of the drawn csl_inv_1 with its csl_bias at
 # tt, 27 C. The extracted netlists come from `make extract`.
 set table_extracted [list [file join $test_root build extracted csl_inv_1.spice] \

@@ -1,10 +1,60 @@
 # the library's cells, one a line, in the order of cells/cells.tcl; --logic leaves out csl_bias
-# and csl_biascap
+# and csl_biascap, and --inputs gives each logic cell with more than one input as CELL/INPUT,
+# once for each input in the order of its schematic's PININFO line
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root cells cells.tcl]
+
+proc fail {message} {
+    puts stderr "cell_names: $message"
+    exit 1
+}
+
+# signal inputs of a cell; the bias pins are inputs on PININFO too
+proc inputs {root cell} {
+    set path [file join $root cells $cell.cdl]
+    if {![file readable $path]} {
+        fail "$path: file not found"
+    }
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    if {![regexp -line -nocase {^\*\.PININFO\s+(.*)$} $text -> pins]} {
+        fail "$path has no PININFO line"
+    }
+    set inputs {}
+    foreach pin $pins {
+        if {![regexp {^(\w+):([IOB])$} $pin -> name direction]} {
+            fail "$path: PININFO entry $pin is not NAME:I, NAME:O or NAME:B"
+        }
+        if {$direction eq "I" && $name ni {VBP VBN}} {
+            lappend inputs $name
+        }
+    }
+    if {[llength $inputs] == 0} {
+        fail "$path has no signal input on its PININFO line"
+    }
+    return $inputs
+}
+
+set option [lindex $argv 0]
+if {[llength $argv] > 1 || $option ni {"" --logic --inputs}} {
+    fail "unknown arguments $argv, the options are --logic and --inputs"
+}
+
 set names {}
 dict for {name entry} $cells {
-    if {[lindex $argv 0] eq "--logic" && [lindex $entry 0] in {bias cap}} continue
-    lappend names $name
+    if {$option ne "" && [lindex $entry 0] in {bias cap}} continue
+    if {$option ne "--inputs"} {
+        lappend names $name
+        continue
+    }
+    set inputs [inputs $root $name]
+    if {[llength $inputs] == 1} {
+        lappend names $name
+        continue
+    }
+    foreach input $inputs {
+        lappend names $name/$input
+    }
 }
 puts [join $names \n]

@@ -1,11 +1,13 @@
 package require json
 
 namespace eval worst {
-    variable options {--runs --limits --cells --rows --run}
+    variable options {--runs --limits --cells --rows --run --cell-rows}
+    variable optional {--cell-rows}
 }
 
 proc worst::arguments {arguments} {
     variable options
+    variable optional
     set given {}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments name]
@@ -19,11 +21,32 @@ proc worst::arguments {arguments} {
         dict set given $name $value
     }
     foreach name $options {
-        if {![dict exists $given $name]} {
+        if {$name ni $optional && ![dict exists $given $name]} {
             error "worst: $name is required"
         }
     }
     return $given
+}
+
+# --cells entries, CELL or CELL/INPUT, as {cell input} pairs in the order the values are printed
+proc worst::entries {text} {
+    set entries {}
+    foreach entry [split $text ,] {
+        if {![regexp {^(\w+)(?:/(\w+))?$} $entry -> cell input]} {
+            error "worst: --cells entry \"$entry\" is not CELL or CELL/INPUT"
+        }
+        if {[list $cell $input] in $entries} {
+            error "worst: --cells names $entry twice"
+        }
+        lappend entries [list $cell $input]
+    }
+    foreach pair $entries {
+        lassign $pair cell input
+        if {$input eq "" && [llength [lsearch -all -index 0 -exact $entries $cell]] > 1} {
+            error "worst: --cells names $cell both alone and by input"
+        }
+    }
+    return $entries
 }
 
 # [[spec]] entries by name and [[corner]] names, read by python3's tomllib
@@ -188,8 +211,16 @@ proc worst::place {where} {
     return [join [lrange [split $where " "] 1 end] " "]
 }
 
-# one table line for each row and cell
-proc worst::table {values specs corners cells rows} {
+# One table line for each row and cell, the worst over the cell's inputs. Rows in cell_rows
+# print one value for each cell, the others one for each entry.
+proc worst::table {values specs corners entries rows cell_rows} {
+    set cells {}
+    foreach pair $entries {
+        if {[lindex $pair 0] ni $cells} {
+            lappend cells [lindex $pair 0]
+        }
+    }
+
     set lines {}
     lappend lines "| Row | Cell | Limit | Unit | Worst at [join $corners { | Worst at }] | Status |"
     lappend lines "|[string repeat ---| [expr {[llength $corners] + 5}]]"
@@ -210,26 +241,38 @@ proc worst::table {values specs corners cells rows} {
             set unit [dict get $entry unit]
         }
 
+        set labels $entries
+        set kind entries
+        if {$row in $cell_rows} {
+            set labels {}
+            foreach cell $cells {
+                lappend labels [list $cell ""]
+            }
+            set kind cells
+        }
+
         # values of each cell, by corner
         set found {}
         dict for {key numbers} $values {
             lassign $key name where
             if {$name ne $row} continue
             set count [llength $numbers]
-            if {$count != [llength $cells]} {
+            if {$count != [llength $labels]} {
                 set noun [expr {$count == 1 ? "value" : "values"}]
-                error "worst: $row at $where has $count $noun, not one for each of the [llength $cells] cells"
+                error "worst: $row at $where has $count $noun, not one for each of the [llength $labels] $kind"
             }
             set corner [lindex [split $where " "] 0]
             if {$corner ni $corners} {
                 error "worst: $row at $where: corner $corner is not in the limits file"
             }
-            foreach cell $cells value $numbers {
-                dict lappend found [list $cell $corner] [list $value $where]
+            foreach pair $labels value $numbers {
+                lassign $pair cell input
+                dict lappend found [list $cell $corner] [list $value $where $input]
             }
         }
 
         foreach cell $cells {
+            set by_input [expr {[llength [lsearch -all -index 0 -exact $labels $cell]] > 1}]
             set columns {}
             set status met
             set measured 1
@@ -248,8 +291,12 @@ proc worst::table {values specs corners cells rows} {
                 foreach pair $pairs {
                     lappend numbers [lindex $pair 0]
                 }
-                lassign [lindex $pairs [pick $sense $numbers]] value where
-                lappend columns "[number $value] at [place $where]"
+                lassign [lindex $pairs [pick $sense $numbers]] value where input
+                set column "[number $value] at [place $where]"
+                if {$by_input} {
+                    append column ", input $input"
+                }
+                lappend columns $column
                 if {[dict size $sense] > 0 && [margin $sense $value] < 0} {
                     set status missed
                 }
@@ -269,10 +316,19 @@ proc worst::table {values specs corners cells rows} {
 proc worst::run {arguments} {
     set given [arguments $arguments]
     lassign [read-limits [dict get $given --limits]] specs corners
-    set cells [split [dict get $given --cells] ,]
     set rows [split [dict get $given --rows] ,]
-    if {"" in $cells || "" in $rows} {
+    if {"" in [split [dict get $given --cells] ,] || "" in $rows} {
         error "worst: --cells and --rows take names with commas between them"
+    }
+    set entries [entries [dict get $given --cells]]
+    set cell_rows {}
+    if {[dict exists $given --cell-rows]} {
+        set cell_rows [split [dict get $given --cell-rows] ,]
+    }
+    foreach row $cell_rows {
+        if {$row ni $rows} {
+            error "worst: --cell-rows names $row, which is not in --rows"
+        }
     }
     set values [read-runs [dict get $given --runs] $specs $rows]
     if {[llength $corners] == 0} {
@@ -281,7 +337,7 @@ proc worst::run {arguments} {
 
     set lines [list "# Worst case of each cell" "" \
         "Written by tools/worst.tcl (`make levels`) for [dict get $given --run], from the runs in [dict get $given --runs]." ""]
-    lappend lines {*}[table $values $specs $corners $cells $rows]
+    lappend lines {*}[table $values $specs $corners $entries $rows $cell_rows]
     return [join $lines \n]
 }
 

@@ -23,6 +23,31 @@ rout Y VSS 1meg
 bsupply VDD VSS i = v(A, VSS) < 0.3 ? 40.4u : 39.8u
 .ends
 
+* csl_nand2_1: high while an input is below 0.3 V, 0.62 - 0.2 vA - 0.1 vB, else
+* 0.40 - 0.3 vA - 0.2 vB; 10.4 uA high with A low, 10.2 uA high with B alone low, 10.0 uA low
+.subckt csl_nand2_1 A B Y VBP VDD VSS
+bout Y VSS v = v(A, VSS) < 0.3 || v(B, VSS) < 0.3 ? 0.62 - 0.2 * v(A, VSS) - 0.1 * v(B, VSS) : 0.40 - 0.3 * v(A, VSS) - 0.2 * v(B, VSS)
+rout Y VSS 1meg
+bsupply VDD VSS i = v(A, VSS) < 0.3 ? 10.4u : v(B, VSS) < 0.3 ? 10.2u : 10.0u
+.ends
+
+* csl_nand3_1: high while an input is below 0.3 V, 0.64 - 0.2 vA - 0.1 vB - 0.05 vC, else
+* 0.35 - 0.2 vA - 0.1 vB - 0.1 vC; high 10.6 uA with A low, 10.5 uA with B the first low,
+* 10.3 uA with C alone low; 10.1 uA low
+.subckt csl_nand3_1 A B C Y VBP VDD VSS
+bout Y VSS v = v(A, VSS) < 0.3 || v(B, VSS) < 0.3 || v(C, VSS) < 0.3 ? 0.64 - 0.2 * v(A, VSS) - 0.1 * v(B, VSS) - 0.05 * v(C, VSS) : 0.35 - 0.2 * v(A, VSS) - 0.1 * v(B, VSS) - 0.1 * v(C, VSS)
+rout Y VSS 1meg
+bsupply VDD VSS i = v(A, VSS) < 0.3 ? 10.6u : v(B, VSS) < 0.3 ? 10.5u : v(C, VSS) < 0.3 ? 10.3u : 10.1u
+.ends
+
+* csl_nor2_1: high while both inputs are below 0.3 V, 0.61 - 0.2 vA - 0.1 vB, else
+* 0.30 - 0.3 vA - 0.2 vB; 9.8 uA high, 10.1 uA low with A high, 10.3 uA with B alone high
+.subckt csl_nor2_1 A B Y VBP VDD VSS
+bout Y VSS v = v(A, VSS) < 0.3 && v(B, VSS) < 0.3 ? 0.61 - 0.2 * v(A, VSS) - 0.1 * v(B, VSS) : 0.30 - 0.3 * v(A, VSS) - 0.2 * v(B, VSS)
+rout Y VSS 1meg
+bsupply VDD VSS i = v(A, VSS) < 0.3 && v(B, VSS) < 0.3 ? 9.8u : v(A, VSS) >= 0.3 ? 10.1u : 10.3u
+.ends
+
 .subckt csl_bias VBN VBP VDD VSS
 rref VBN VSS 50k
 vbp VBP VSS 0.55

@@ -42,3 +42,30 @@ samples = 2
 min = 0.05
 corners = ["tt"]
 unit = "V"
+
+[[spec]]
+name = "gate_high"
+figure = "gates.high_v"
+min = 0.5
+unit = "V"
+
+[[spec]]
+name = "gate_step"
+figure = "gates.step_pct"
+min = -5
+max = 5
+unit = "%"
+
+[[spec]]
+name = "gate_error"
+figure = "gates.error_pct"
+stretch = true
+unit = "%"
+
+[[spec]]
+name = "gate_spread"
+figure = "gates.high_v"
+samples = 2
+min = 0.05
+corners = ["tt"]
+unit = "V"
