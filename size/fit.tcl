@@ -16,6 +16,7 @@ proc fit::deck {corner temperature} {
     variable length
     return [join [list \
         "* diode sweep of sg13_lv_nmos" \
+        ".options num_threads=1" \
         ".lib cornerMOSlv.lib mos_$corner" \
         ".temp $temperature" \
         "vg g 0 0.6" \

@@ -29,7 +29,7 @@ proc stack::reference {root fits} {
 proc stack::deck {reference fingers depths} {
     dict with reference {}
     set lines [list "* series stacks of sg13_lv_nmos against one logic device" \
-        ".lib cornerMOSlv.lib mos_$corner" ".temp $temp" \
+        ".options num_threads=1" ".lib cornerMOSlv.lib mos_$corner" ".temp $temp" \
         "vg g 0 $voh" \
         "vd1 d1 0 $vol" \
         "xm1_1 d1 g 0 0 sg13_lv_nmos w=[format %.4e $width] l=$l ng=$fingers"]
