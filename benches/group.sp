@@ -1,4 +1,4 @@
-* group switching: 16 csl_inv_1 on one csl_bias with its hold capacitors, driven by CSL gates and by kit cells, against 16 sg13g2_inv_1
+* group switching: 16 csl_inv_1 driven by CSL gates, 16 driven by kit cells and 16 mixed CSL gates, each group on one csl_bias with its hold capacitors, against 16 sg13g2_inv_1
 
 * VBP recovers with a time constant of 35 ns to 48 ns on its hold capacitors. Each state is
 * held for 300 ns and its last 10 ns give the settled values; the charge window of 250 ns
@@ -13,12 +13,13 @@
 * tolerances resolve the edges while the 1 ns step carries the holds.
 .option method=gear reltol=1e-5 trtol=1
 
-* supplies of the three groups under test, of their biases, and of drivers and loads; the
+* supplies of the four groups under test, of their biases, and of drivers and loads; the
 * bias of the CSL-driven group has a supply of its own, so that its current can be added to
 * the group's as on a shared rail
 vgroup vgroup 0 {vdd}
 vgroupb vgroupb 0 {vdd}
 vgroupk vgroupk 0 {vdd}
+vgroupg vgroupg 0 {vdd}
 vcmos vcmos 0 {vdd}
 vddb vddb 0 {vdd}
 vddl vddl 0 {vdd}
@@ -34,6 +35,11 @@ xbiask vbnk vbpk vddb 0 csl_bias
 xcapk1 vbpk vddb 0 csl_biascap
 xcapk2 vbpk vddb 0 csl_biascap
 xcapk3 vbpk vddb 0 csl_biascap
+irefg vddb vbng 10u
+xbiasg vbng vbpg vddb 0 csl_bias
+xcapg1 vbpg vddb 0 csl_biascap
+xcapg2 vbpg vddb 0 csl_biascap
+xcapg3 vbpg vddb 0 csl_biascap
 
 * bias of the drivers, the loads and the level chain
 irefl vddl vbnl 10u
@@ -49,6 +55,15 @@ xlevel3 low high vbpl vddl 0 csl_inv_1
 vedge edge 0 pwl(0 0 {rise} 0 {rise+100p} 1 {fall} 1 {fall+100p} 0)
 bin in 0 v = v(low) + (v(high) - v(low)) * v(edge)
 ecmos cin 0 edge 0 {vdd}
+
+* The mixed group has its own bias, level chain and input for its drivers, loads and
+* holding gates. On the shared ones its edges would move the inputs of the other groups.
+irefgl vddl vbngl 10u
+xbiasgl vbngl vbpgl vddl 0 csl_bias
+xlevelg1 0 highg1 vbpgl vddl 0 csl_inv_1
+xlevelg2 highg1 lowg vbpgl vddl 0 csl_inv_1
+xlevelg3 lowg highg vbpgl vddl 0 csl_inv_1
+bing ing 0 v = v(lowg) + (v(highg) - v(lowg)) * v(edge)
 
 * one gate of each group with its driver and its load
 .subckt csl_unit in vbp vgroup vbpl vddl
@@ -67,6 +82,31 @@ cload y 0 2f
 xdrive a cin vddl 0 sg13g2_inv_1
 xgate y a vcmos 0 sg13g2_inv_1
 xload z y vddl 0 sg13g2_inv_1
+cload y 0 2f
+.ends
+
+* mixed gates at the input pattern that moves the supply of 16 like gates most: a NAND
+* switches on A, with its other inputs held high by like gates, and a NOR switches on both
+* inputs from one driver
+.subckt nand2_unit in enable vbp vgroup vbpl vddl
+xdrive in a vbpl vddl 0 csl_inv_1
+xholdb enable b vbpl vddl 0 csl_inv_1
+xgate a b y vbp vgroup 0 csl_nand2_1
+xload y z vbpl vddl 0 csl_inv_1
+cload y 0 2f
+.ends
+.subckt nand3_unit in enable vbp vgroup vbpl vddl
+xdrive in a vbpl vddl 0 csl_inv_1
+xholdb enable b vbpl vddl 0 csl_inv_1
+xholdc enable c vbpl vddl 0 csl_inv_1
+xgate a b c y vbp vgroup 0 csl_nand3_1
+xload y z vbpl vddl 0 csl_inv_1
+cload y 0 2f
+.ends
+.subckt nor2_unit in vbp vgroup vbpl vddl
+xdrive in a vbpl vddl 0 csl_inv_1
+xgate a a y vbp vgroup 0 csl_nor2_1
+xload y z vbpl vddl 0 csl_inv_1
 cload y 0 2f
 .ends
 
@@ -121,6 +161,23 @@ xcmos14 cin vcmos vddl cmos_unit
 xcmos15 cin vcmos vddl cmos_unit
 xcmos16 cin vcmos vddl cmos_unit
 
+xgates1 ing vbpg vgroupg vbpgl vddl csl_unit
+xgates2 ing vbpg vgroupg vbpgl vddl csl_unit
+xgates3 ing vbpg vgroupg vbpgl vddl csl_unit
+xgates4 ing vbpg vgroupg vbpgl vddl csl_unit
+xgates5 ing lowg vbpg vgroupg vbpgl vddl nand2_unit
+xgates6 ing lowg vbpg vgroupg vbpgl vddl nand2_unit
+xgates7 ing lowg vbpg vgroupg vbpgl vddl nand2_unit
+xgates8 ing lowg vbpg vgroupg vbpgl vddl nand2_unit
+xgates9 ing lowg vbpg vgroupg vbpgl vddl nand3_unit
+xgates10 ing lowg vbpg vgroupg vbpgl vddl nand3_unit
+xgates11 ing lowg vbpg vgroupg vbpgl vddl nand3_unit
+xgates12 ing lowg vbpg vgroupg vbpgl vddl nand3_unit
+xgates13 ing vbpg vgroupg vbpgl vddl nor2_unit
+xgates14 ing vbpg vgroupg vbpgl vddl nor2_unit
+xgates15 ing vbpg vgroupg vbpgl vddl nor2_unit
+xgates16 ing vbpg vgroupg vbpgl vddl nor2_unit
+
 .control
 let stop = fall + hold
 tran 1n $&stop
@@ -133,9 +190,9 @@ foreach edge rise fall
   let peak_to = start + 10n
 
   * each CSL group: VBP kick, the 1 ns window averages of its supply and its peak over the
-  * first 10 ns; group 0 is driven by CSL gates, group 1 by kit cells, and group 2 is group 0
-  * with its bias and hold capacitors on the same rail
-  foreach group 0 1 2
+  * first 10 ns; group 0 is driven by CSL gates, group 1 by kit cells, group 2 is group 0
+  * with its bias and hold capacitors on the same rail, and group 3 is the mixed group
+  foreach group 0 1 2 3
     if $group eq 1
       let bias = v(vbpk)
       let supply = i(vgroupk)
@@ -145,6 +202,10 @@ foreach edge rise fall
     end
     if $group eq 2
       let supply = i(vgroup) + i(vgroupb)
+    end
+    if $group eq 3
+      let bias = v(vbpg)
+      let supply = i(vgroupg)
     end
 
     meas tran vbp_area integ bias from=$&settle_from to=$&settle_to
@@ -191,6 +252,10 @@ foreach edge rise fall
     if $group eq 2
       echo "supply_dev_rail_pct = $&worst"
       let rail_peak = peak
+    end
+    if $group eq 3
+      echo "vbp_kick_gates_mv = $&kick"
+      echo "supply_dev_gates_pct = $&worst"
     end
   end
 

@@ -232,9 +232,9 @@ three csl_biascap (64 sites each, PMOS and NMOS capacitors of 4.52 um fingers) o
        5.2% at ss for nand2, 6.9% for nand3).
      - blocker
      - The hold capacitors act on VBP for every gate kind.
-     - Study run: a schematic mixed group of 4 inverters, 4 NAND2, 4 NAND3 and 4 NOR2 deviated
-       by 3.08% and kicked VBP by 4.25 mV. Rows bias_kick_gates and group_supply_gates stay
-       pending until the gates are drawn.
+     - Rows bias_kick_gates and group_supply_gates on 4 of each extracted gate kind at its
+       worst input pattern (signoff sim): the kick is met at 4.31 mV, the supply is missed at
+       5.75% at ss, -40 C and stays pending.
    * - A3
      - A csl2cmos first stage that swings rail to rail couples at least 3.4 times a gate's charge
        into VBP.
@@ -247,8 +247,8 @@ three csl_biascap (64 sites each, PMOS and NMOS capacitors of 4.52 um fingers) o
      - major
      - benches/group.sp prints each group's figures under their own names, and a figure that is
        not printed fails its row.
-     - Signoff run: the _gates, _conv and _mixed figures are reported as not measured and stand
-       in signoff/pending; tests/group.test checks every figure that the bench prints against
+     - Signoff run: the _conv and _mixed figures are reported as not measured and stand in
+       signoff/pending; tests/group.test checks every figure that the bench prints against
        stand-ins with hand-worked values.
 
 One reviewer, given the requirements and the chosen circuit, worked the cases B1 to B5 with

@@ -63,6 +63,37 @@ test group-charge {the kit group's excess charge over the CSL group's, rise edge
     near [bench-values $bench_group $group_stubs charge_ratio] {-78.0 1.3857} 0.01
 } -result near
 
+# The mixed group holds 4 of each gate kind. Its outputs rise at the rise edge and source
+# 4 x (0.4375 + 0.5 + 0.75 + 0.5625) uA = 9 uA into VBP, and at the fall edge sink
+# 4 x (0.75 + 1.125 + 1.75 + 1.5) uA = 20.5 uA, just past the 20 mV of bias_kick_gates.
+# A NAND whose held inputs were not high, or a NOR whose inputs did not both move, would
+# leave its share out.
+test group-kick-gates {VBP of the mixed group moves +9 mV and -20.5 mV} -body {
+    rounded [bench-values $bench_group $group_stubs vbp_kick_gates_mv]
+} -result {9.00 -20.50}
+
+# -4 x (0.3 + 0.2 + 0.4 + 0.35) uA / 160 uA = -3.125% and 4 x (0.5 + 0.44 + 0.6 + 0.5) uA
+# / 160 uA = 5.1%, just past the 5% of group_supply_gates
+test group-supply-gates {the mixed group draws 3.125% less and 5.1% more} -body {
+    near [bench-values $bench_group $group_stubs supply_dev_gates_pct] {-3.125 5.1} 0.001
+} -result near
+
+test group-gates-no-figure {a bench that prints no kick for the mixed group fails} -setup {
+    set lacking [edited-copy $bench_group lacking.sp {^\s*echo "vbp_kick_gates_mv = \$&kick"$} {}]
+} -body {
+    bench-values $lacking $group_stubs vbp_kick_gates_mv
+} -cleanup {
+    removeFile lacking.sp
+} -returnCodes error -match glob -result {bench-values: *lacking.sp did not run: *}
+
+test group-gates-no-cell {a deck whose csl_nand3_1 is missing fails} -setup {
+    set lacking [edited-copy $group_stubs lacking.sp {^\.subckt csl_nand3_1 .*$} {.subckt other A B C Y VBP VDD VSS}]
+} -body {
+    bench-values $bench_group $lacking supply_dev_gates_pct
+} -cleanup {
+    removeFile lacking.sp
+} -returnCodes error -match glob -result {bench-values: *group.sp did not run: *}
+
 test group-no-cell {a deck whose kit cell is missing fails} -setup {
     set lacking [edited-copy $group_stubs lacking.sp {^\.subckt sg13g2_inv_1 .*$} {.subckt other Y A VDD VSS}]
 } -body {

@@ -13,7 +13,7 @@ proc group-at-ss-cold {} {
     set deck [makeFile [join [concat [list [lindex $lines 0] ".lib cornerMOSlv.lib mos_ss" ".temp -40"] \
         [lrange $lines 1 end]] \n] group_ss_cold.sp]
     set netlists {}
-    foreach cell {csl_inv_1 csl_bias csl_biascap sg13g2_inv_1} {
+    foreach cell {csl_inv_1 csl_nand2_1 csl_nand3_1 csl_nor2_1 csl_bias csl_biascap sg13g2_inv_1} {
         lappend netlists [file join $test_root build extracted $cell.spice]
     }
     try {

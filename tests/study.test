@@ -27,6 +27,40 @@ print(run.add_vbc("xcap1 vbp vddb 0 csl_biascap"))
 print(run.add_vbc("let bias = v(vbp)"))}
 } -result "xcap1 vbp vddb 0 csl_biascap\nlet bias = v(vbp)"
 
+test study-vbc-gates {a logic gate, a unit of the mixed group and its line get the twins} -body {
+    study-call {
+print(run.add_vbc("xgate a b y vbp vgroup 0 csl_nand2_1"))
+print(run.add_vbc(".subckt nand3_unit in enable vbp vgroup vbpl vddl"))
+print(run.add_vbc("xgates13 ing vbpg vgroupg vbpgl vddl nor2_unit"))}
+} -result "xgate a b y vbp vbc vgroup 0 csl_nand2_1\n.subckt nand3_unit in enable vbp vbc vgroup vbpl vbcl vddl\nxgates13 ing vbpg vbcg vgroupg vbpgl vbcgl vddl nor2_unit"
+
+# the mixed group's own inverters are csl_unit too and must stay so
+test study-mix-units {a *_gates variant mixes only the CSL-driven group} -body {
+    study-call {
+lines = open(study + "/../../benches/group.sp").read().split("\n")
+mixed = run.mix_units(lines, open(study + "/biascap_gates.sp").read())
+for prefix in ("xcsl", "xgates"):
+    print(sorted(set(line.split()[-1] for line in mixed if line.startswith(prefix))))}
+} -result "\['csl_unit_inv', 'csl_unit_nand2', 'csl_unit_nand3', 'csl_unit_nor2'\]\n\['csl_unit', 'nand2_unit', 'nand3_unit', 'nor2_unit'\]"
+
+test study-variants {every variant carries the gates of the bench's mixed group} -body {
+    study-call {
+import glob
+bench = open(study + "/../../benches/group.sp").read()
+for path in sorted(glob.glob(study + "/*.sp")):
+    text = run.deck(bench, open(path).read(), "ss", -40)
+    if all(".subckt %s " % cell in text for cell in run.GATES) and "xgates16 " in text:
+        print(path.split("/")[-1])}
+} -result "biascap.sp\nbiascap_gates.sp\ncap4x.sp\ncap8x.sp\ncascode.sp\ncascode_well.sp\ndiode16.sp\ndriver.sp\ndriver_cap8x.sp\ntoday.sp\ntoday_gates.sp"
+
+test study-no-gate {a variant without csl_nand3_1 is refused} -body {
+    study-call {run.has_vbc(open(study + "/today.sp").read().replace(".subckt csl_nand3_1", ".subckt other"))}
+} -returnCodes error -match glob -result {*defines no subckt csl_nand3_1*}
+
+test study-pins-gate {a cascode variant whose csl_nor2_1 lacks VBC is refused} -body {
+    study-call {run.has_vbc(open(study + "/cascode.sp").read().replace("csl_nor2_1 A B Y VBP VBC VDD VSS", "csl_nor2_1 A B Y VBP VDD VSS"))}
+} -returnCodes error -match glob -result {*csl_nor2_1 (A B Y VBP VDD VSS) are neither the library's nor the library's with VBC after VBP*}
+
 test study-pins {the library's pins and the cascode's pins are told apart} -body {
     study-call {
 print(run.has_vbc(open(study + "/today.sp").read()))

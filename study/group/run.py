@@ -16,7 +16,17 @@ FIGURES = ["supply_dev_pct", "supply_dev_kit_pct", "vbp_kick_mv", "vbp_kick_kit_
            "spike_ratio", "bias_current_ua"]
 # the least is the worst for the spike ratio, the largest magnitude for the rest
 LEAST = {"spike_ratio"}
-CELLS = ["csl_bias", "csl_inv_1", "csl_biascap"]
+CELLS = ["csl_bias", "csl_inv_1", "csl_biascap", "csl_nand2_1", "csl_nand3_1", "csl_nor2_1"]
+# the library's pins of every cell that a cascode variant gives VBC after VBP
+LIBRARY_PINS = {
+    "csl_bias": ["VBN", "VBP", "VDD", "VSS"],
+    "csl_inv_1": ["A", "Y", "VBP", "VDD", "VSS"],
+    "csl_nand2_1": ["A", "B", "Y", "VBP", "VDD", "VSS"],
+    "csl_nand3_1": ["A", "B", "C", "Y", "VBP", "VDD", "VSS"],
+    "csl_nor2_1": ["A", "B", "Y", "VBP", "VDD", "VSS"],
+}
+GATES = ["csl_inv_1", "csl_nand2_1", "csl_nand3_1", "csl_nor2_1"]
+UNITS = ["csl_unit", "kit_unit", "nand2_unit", "nand3_unit", "nor2_unit"]
 
 
 class StudyError(Exception):
@@ -30,27 +40,29 @@ def subckt_pins(text, name):
     return match.group(1).split()
 
 
+def with_vbc(pins):
+    at = pins.index("VBP") + 1
+    return pins[:at] + ["VBC"] + pins[at:]
+
+
 def has_vbc(variant):
-    for cell in CELLS:
-        subckt_pins(variant, cell)
-    bias = [pin.upper() for pin in subckt_pins(variant, "csl_bias")]
-    gate = [pin.upper() for pin in subckt_pins(variant, "csl_inv_1")]
-    if bias == ["VBN", "VBP", "VDD", "VSS"] and gate == ["A", "Y", "VBP", "VDD", "VSS"]:
+    pins = {cell: [pin.upper() for pin in subckt_pins(variant, cell)] for cell in CELLS}
+    if all(pins[cell] == wanted for cell, wanted in LIBRARY_PINS.items()):
         return False
-    if bias == ["VBN", "VBP", "VBC", "VDD", "VSS"] and gate == ["A", "Y", "VBP", "VBC", "VDD", "VSS"]:
+    if all(pins[cell] == with_vbc(wanted) for cell, wanted in LIBRARY_PINS.items()):
         return True
-    raise StudyError("the pins of csl_bias (%s) and csl_inv_1 (%s) are neither the library's nor "
-                     "the library's with VBC after VBP" % (" ".join(bias), " ".join(gate)))
+    raise StudyError("the pins of %s are neither the library's nor the library's with VBC after VBP"
+                     % ", ".join("%s (%s)" % (cell, " ".join(pins[cell])) for cell in LIBRARY_PINS))
 
 
-# A cascode variant's csl_bias and csl_inv_1 carry VBC after VBP, so every bias, gate and
-# unit line of the bench gets the vbc twin of each of its vbp nets.
+# A cascode variant's csl_bias and gates carry VBC after VBP, so every bias, gate and unit
+# line of the bench gets the vbc twin of each of its vbp nets.
 def add_vbc(line):
     words = line.split()
     if not words:
         return line
-    is_header = words[0].lower() == ".subckt" and len(words) > 1 and words[1] in ("csl_unit", "kit_unit")
-    is_instance = words[0][0].lower() == "x" and words[-1] in ("csl_bias", "csl_inv_1", "csl_unit", "kit_unit")
+    is_header = words[0].lower() == ".subckt" and len(words) > 1 and words[1] in UNITS
+    is_instance = words[0][0].lower() == "x" and words[-1] in ["csl_bias"] + GATES + UNITS
     if not (is_header or is_instance):
         return line
     out = []
@@ -61,8 +73,8 @@ def add_vbc(line):
     return " ".join(out)
 
 
-# A variant that defines units csl_unit_KIND puts them in turn in place of the bench's
-# csl_unit, so that the CSL-driven group becomes a mixed one.
+# A variant that defines units csl_unit_KIND puts them in turn in place of the csl_unit of
+# the bench's CSL-driven group (xcsl1 to xcsl16), so that this group becomes a mixed one.
 def mix_units(lines, variant):
     kinds = sorted(set(re.findall(r"^\.subckt\s+(csl_unit_\w+)", variant, re.M | re.I)))
     if not kinds:
@@ -71,7 +83,7 @@ def mix_units(lines, variant):
     count = 0
     for line in lines:
         words = line.split()
-        if words and words[0].lower().startswith("x") and words[-1] == "csl_unit":
+        if words and re.fullmatch(r"xcsl\d+", words[0].lower()) and words[-1] == "csl_unit":
             words[-1] = kinds[count % len(kinds)]
             count += 1
             line = " ".join(words)
@@ -188,6 +200,10 @@ def main(argv):
             shutil.rmtree(folder, ignore_errors=True)
             os.makedirs(folder)
             shutil.copy(spiceinit, folder)
+            # ngspice starts a second OpenMP thread unless its init file sets num_threads;
+            # -D num_threads=1 on the command line does not reach it
+            with open(os.path.join(folder, ".spiceinit"), "a") as handle:
+                handle.write("set num_threads=1\n")
             with open(os.path.join(folder, "deck.sp"), "w") as handle:
                 handle.write(deck(bench, variant, corner, temperature))
             runs.append((name, corner, temperature, folder))

@@ -49,3 +49,46 @@ rlate late VSS 1k
 bsupply VDD VSS i = 0.1u + 0.97u * (v(A, VSS) > 0.6) * (v(late, VSS) < 0.6)
 + + 31.2u * (v(A, VSS) < 0.6) * (v(late, VSS) > 0.6)
 .ends
+
+* The logic gates act as csl_inv_1 with ON, the state in which the stack conducts and Y is
+* low, in place of A, and with pulses of their own: for 2 ns after ON rises they draw
+* 0.44 uA (nand2), 0.6 uA (nand3) or 0.5 uA (nor2) more and sink 1.125 uA, 1.75 uA or
+* 1.5 uA more from VBP; for 2 ns after ON falls they draw 0.2 uA, 0.4 uA or 0.35 uA less
+* and source 0.5 uA, 0.75 uA or 0.5625 uA into VBP. A gate whose output does not move has
+* no pulse.
+.subckt csl_nand2_1 A B Y VBP VDD VSS
+bon on VSS v = max(0, min(1, (v(A, VSS) - 0.2) / 0.2)) * max(0, min(1, (v(B, VSS) - 0.2) / 0.2))
+ron on VSS 1meg
+bout Y VSS v = 0.6 - 0.55 * v(on, VSS)
+rout Y VSS 1meg
+tdelay on VSS late VSS z0=1k td=2n rel=0.5
+rlate late VSS 1k
+bsupply VDD VSS i = 10u + 0.44u * (v(on, VSS) > 0.5) * (v(late, VSS) < 0.5) - 0.2u * (v(on, VSS) < 0.5) * (v(late, VSS) > 0.5)
+bkick VBP VSS i = 0.125u * (v(on, VSS) > 0.5)
++ + 1.125u * (v(on, VSS) > 0.5) * (v(late, VSS) < 0.5) - 0.5u * (v(on, VSS) < 0.5) * (v(late, VSS) > 0.5)
+.ends
+
+.subckt csl_nand3_1 A B C Y VBP VDD VSS
+bon on VSS v = max(0, min(1, (v(A, VSS) - 0.2) / 0.2)) * max(0, min(1, (v(B, VSS) - 0.2) / 0.2))
++ * max(0, min(1, (v(C, VSS) - 0.2) / 0.2))
+ron on VSS 1meg
+bout Y VSS v = 0.6 - 0.55 * v(on, VSS)
+rout Y VSS 1meg
+tdelay on VSS late VSS z0=1k td=2n rel=0.5
+rlate late VSS 1k
+bsupply VDD VSS i = 10u + 0.6u * (v(on, VSS) > 0.5) * (v(late, VSS) < 0.5) - 0.4u * (v(on, VSS) < 0.5) * (v(late, VSS) > 0.5)
+bkick VBP VSS i = 0.125u * (v(on, VSS) > 0.5)
++ + 1.75u * (v(on, VSS) > 0.5) * (v(late, VSS) < 0.5) - 0.75u * (v(on, VSS) < 0.5) * (v(late, VSS) > 0.5)
+.ends
+
+.subckt csl_nor2_1 A B Y VBP VDD VSS
+bon on VSS v = 1 - (1 - max(0, min(1, (v(A, VSS) - 0.2) / 0.2))) * (1 - max(0, min(1, (v(B, VSS) - 0.2) / 0.2)))
+ron on VSS 1meg
+bout Y VSS v = 0.6 - 0.55 * v(on, VSS)
+rout Y VSS 1meg
+tdelay on VSS late VSS z0=1k td=2n rel=0.5
+rlate late VSS 1k
+bsupply VDD VSS i = 10u + 0.5u * (v(on, VSS) > 0.5) * (v(late, VSS) < 0.5) - 0.35u * (v(on, VSS) < 0.5) * (v(late, VSS) > 0.5)
+bkick VBP VSS i = 0.125u * (v(on, VSS) > 0.5)
++ + 1.5u * (v(on, VSS) > 0.5) * (v(late, VSS) < 0.5) - 0.5625u * (v(on, VSS) < 0.5) * (v(late, VSS) > 0.5)
+.ends

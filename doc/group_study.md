@@ -10,13 +10,16 @@ fix that the library draws.
 ## Method
 
 study/group/run.py runs benches/group.sp, the bench that signoff runs, on schematic netlists of
-csl_bias, csl_inv_1 and csl_biascap, at tt (1.2 V) and ss (1.08 V) and at -40, 27, 125 and 150 C.
-The bench drives 16 csl_inv_1 from 16 CSL inverters, 16 more csl_inv_1 on a second csl_bias from
-16 sg13g2_inv_1, and 16 sg13g2_inv_1 from 16 sg13g2_inv_1, each gate loaded by a like gate and
-2 fF. For a cascode variant, whose cells carry a second bias VBC, the runner gives every bias,
-gate and unit of the bench the VBC net of its own bias. The runner also feeds one more csl_bias
-from a supply of its own and reports its current. Each variant file in study/group/ is a
-complete schematic:
+csl_bias, the CSL gates and csl_biascap, at tt (1.2 V) and ss (1.08 V) and at -40, 27, 125 and
+150 C. The bench drives 16 csl_inv_1 from 16 CSL inverters, 16 more csl_inv_1 on a second
+csl_bias from 16 sg13g2_inv_1, and 16 sg13g2_inv_1 from 16 sg13g2_inv_1, each gate loaded by a
+like gate and 2 fF. It also holds the mixed group of the section Mixed gates, which the study's
+table leaves out. For a cascode variant, whose cells carry a second bias VBC, the runner gives
+every bias, gate and unit of the bench the VBC net of its own bias. The runner also feeds one
+more csl_bias from a supply of its own and reports its current. Each variant file in
+study/group/ is a complete schematic. Its csl_nand2_1, csl_nand3_1 and csl_nor2_1 have the
+source (and cascode) of its csl_inv_1, and each series device is as wide as the stack's depth
+times the inverter's ML.
 
 | variant | circuit |
 |---|---|
@@ -112,18 +115,84 @@ poly bar of MP passes under the output strap.
 
 ## Mixed gates
 
-NAND and NOR gates are not drawn yet. Schematic stand-ins (study/group/biascap_gates.sp and
-today_gates.sp), whose series devices are as wide as the stack's depth times the inverter's ML,
-replace the CSL-driven group by 4 inverters, 4 NAND2, 4 NAND3 and 4 NOR2, with every input of a
-gate on its driver. The same run gave:
+Rows bias_kick_gates and group_supply_gates judge 16 gates on one csl_bias with three
+csl_biascap: 4 csl_inv_1, 4 csl_nand2_1, 4 csl_nand3_1 and 4 csl_nor2_1, each at its worst input
+pattern. The group has its own supply, and its drivers, loads, level chain and holding gates
+have a csl_bias of their own, so that its edges reach none of the other groups of the bench.
+
+### Worst input pattern
+
+The patterns were compared on the extracted gates, each pattern as a group of 16 gates of one
+kind on csl_bias and three csl_biascap, with the drivers, loads and 2 fF of the bench. An input
+that does not switch is held at its enabling level by a csl_inv_1 of its own (high for a NAND,
+low for a NOR). The comparison decks are not kept. The table gives the larger magnitude of the
+two edges at tt, 27 C and at ss, -40 C, and the largest over both corners and the four
+temperatures.
+
+| gate | pattern | supply, tt 27 C (%) | supply, ss -40 C (%) | largest supply (%) | kick, tt 27 C (mV) | kick, ss -40 C (mV) | largest kick (mV) |
+|---|---|---|---|---|---|---|---|
+| csl_inv_1 | A from its driver | 2.75 | 4.57 | 4.57 (ss, -40 C) | -3.61 | -4.16 | -4.33 (ss, 150 C) |
+| csl_nand2_1 | every input on one driver | -3.02 | 4.16 | 4.16 (ss, -40 C) | -3.51 | -4.04 | -4.19 (ss, 150 C) |
+| csl_nand2_1 | A alone | 4.16 | 5.88 | 5.88 (ss, -40 C) | -3.57 | -4.12 | -4.27 (ss, 150 C) |
+| csl_nand2_1 | B alone | 4.68 | 5.82 | 5.82 (ss, -40 C) | -3.72 | -4.28 | -4.43 (ss, 150 C) |
+| csl_nand2_1 | every input on its own driver | 4.43 | 5.59 | 5.59 (ss, -40 C) | -3.56 | -4.09 | -4.26 (ss, 150 C) |
+| csl_nand2_1 | A falls as B rises | -0.19 | -0.17 | -0.21 (tt, 150 C) | -0.42 | -0.49 | -0.57 (ss, 150 C) |
+| csl_nand3_1 | every input on one driver | -3.79 | -5.11 | -5.11 (ss, -40 C) | 3.48 | 3.99 | 4.13 (ss, 150 C) |
+| csl_nand3_1 | A alone | 5.05 | 6.30 | 6.30 (ss, -40 C) | -3.54 | -4.10 | -4.23 (ss, 150 C) |
+| csl_nand3_1 | B alone | 5.12 | 5.14 | 5.25 (tt, -40 C) | -3.67 | -4.23 | -4.37 (ss, 150 C) |
+| csl_nand3_1 | C alone | 4.62 | 4.26 | 4.74 (tt, -40 C) | -3.66 | -4.22 | -4.35 (ss, 150 C) |
+| csl_nand3_1 | A and B on one driver | 4.06 | 5.52 | 5.52 (ss, -40 C) | 3.49 | -4.01 | 4.15 (ss, 150 C) |
+| csl_nand3_1 | A and C on one driver | 4.04 | 5.49 | 5.49 (ss, -40 C) | 3.50 | -4.01 | 4.14 (ss, 150 C) |
+| csl_nand3_1 | B and C on one driver | 4.50 | 5.30 | 5.30 (ss, -40 C) | -3.61 | -4.17 | -4.30 (ss, 150 C) |
+| csl_nand3_1 | every input on its own driver | 4.28 | -4.30 | 4.58 (tt, -40 C) | -3.50 | -4.03 | -4.18 (ss, 150 C) |
+| csl_nand3_1 | A falls as C rises | 0.81 | 1.86 | 2.06 (ss, 150 C) | -0.85 | -0.79 | -1.39 (ss, 150 C) |
+| csl_nor2_1 | every input on one driver | 4.18 | 6.39 | 6.39 (ss, -40 C) | -3.69 | -4.23 | -4.44 (ss, 150 C) |
+| csl_nor2_1 | A alone | 3.12 | 5.19 | 5.19 (ss, -40 C) | -3.62 | -4.17 | -4.33 (ss, 150 C) |
+| csl_nor2_1 | B alone | 3.18 | 5.28 | 5.28 (ss, -40 C) | -3.73 | -4.30 | -4.46 (ss, 150 C) |
+| csl_nor2_1 | every input on its own driver | -2.80 | -3.44 | -3.44 (ss, -40 C) | -3.72 | -4.26 | -4.47 (ss, 150 C) |
+| csl_nor2_1 | A falls as B rises | 0.14 | 0.22 | 0.37 (ss, 150 C) | 1.33 | 1.77 | 1.77 (ss, -40 C) |
+
+The kick hardly depends on the pattern (4.0 mV to 4.5 mV at ss whenever the output switches),
+because every output moves by the same swing. The supply deviation depends on where the output
+edge falls against the first window. At ss and -40 C the outputs of the worst patterns cross
+0.3 V from 1.16 ns (NOR2 on one driver) to 1.43 ns (NAND3 on A) after their inputs rise, so most
+of the edge lies in the window from 1 ns to 2 ns. An edge that ends before 1 ns (NOR2 on two
+drivers, 0.87 ns) or lies mostly past 2 ns (NAND3 on one driver, 3.34 ns) deviates less. The
+figure therefore depends on the drive of the inputs as well as on the gate. The bench switches a
+NAND on A with the other inputs held high, and a NOR on both inputs from one driver. For
+csl_nand2_1, B alone comes within 0.06% of A alone at ss and -40 C and is larger at the other
+points. In the whole mixed group B alone gave 5.73% against 5.75% at ss and -40 C and kicked
+VBP by up to 0.03 mV more, so the choice moves neither row.
+
+### Results
+
+`signoff sim signoff/sg13g2_csl.toml group --corner tt` and `--corner ss` on the extracted
+cells gave:
+
+| corner | temperature (C) | kick, inputs fall (mV) | kick, inputs rise (mV) | supply, inputs fall (%) | supply, inputs rise (%) |
+|---|---|---|---|---|---|
+| tt | -40 | 3.52 | -3.60 | -3.06 | 4.39 |
+| tt | 27 | 3.53 | -3.60 | -2.82 | 4.02 |
+| tt | 125 | 3.55 | -3.62 | -2.55 | 3.66 |
+| tt | 150 | 3.55 | -3.62 | -2.47 | 3.58 |
+| ss | -40 | 4.03 | -4.14 | -3.44 | 5.75 |
+| ss | 27 | 4.06 | -4.16 | -3.05 | 5.40 |
+| ss | 125 | 4.16 | -4.27 | -2.44 | 5.00 |
+| ss | 150 | 4.20 | -4.31 | -2.25 | 4.90 |
+
+Row bias_kick_gates is met at every point, at most 4.31 mV against 20 mV. Row
+group_supply_gates is missed at ss after the inputs rise: 5.75% at -40 C and 5.40% at 27 C, and
+4.996% at 125 C lies within 0.004% of the limit. The same bench on the schematic gates of the
+biascap variant gives at most 3.93% for this group, so the extracted gates add about 1.8%.
+
+Before the gates were drawn, a study run replaced the CSL-driven group of the bench by schematic
+stand-ins of the mixed group with every input of a gate on its driver (today_gates.sp and
+biascap_gates.sp):
 
 | variant | mixed group supply (%) | mixed group kick (mV) |
 |---|---|---|
 | today_gates | 9.83 | 14.61 |
 | biascap_gates | 3.08 | 4.25 |
-
-Rows bias_kick_gates and group_supply_gates stay pending until the gates are drawn and this
-group runs on their layout.
 
 ## Shared rail
 

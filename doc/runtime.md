@@ -28,10 +28,14 @@ The previous record, CI of commit 4a99f80 on 2 cores, took 203 s in all and 177 
 signoff run, before the group bench gained its kit-driven group, its capacitors and its longer
 holds.
 
-ngspice starts a second OpenMP thread even when num_threads is 1. With the default wait policy,
-two runs on two cores spun against each other and the fits took 82 s in an earlier run of CI on
-2 cores (commit 7ac8afc). size/fit.tcl, study/group/run.py and the test helpers run ngspice with
-OMP_WAIT_POLICY=passive.
+ngspice starts a second thread for the kit's OSDI models unless it is told otherwise, because
+`-D num_threads=1` on the command line does not reach them. With the default wait policy, two
+runs on two cores spun against each other and the fits took 82 s in an earlier run of CI on
+2 cores (commit 7ac8afc). The benches under signoff (`[spice] options` of
+signoff/sg13g2_csl.toml), the decks of size/fit.tcl and size/stack.tcl and the test helpers
+set `.options num_threads=1`, and study/group/run.py writes `set num_threads=1` into the
+.spiceinit of each run. All of them also run ngspice with OMP_WAIT_POLICY=passive. A run
+without the option takes about 1.4 cores.
 
 ## Abutment
 
