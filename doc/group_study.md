@@ -185,6 +185,13 @@ group_supply_gates is missed at ss after the inputs rise: 5.75% at -40 C and 5.4
 4.996% at 125 C lies within 0.004% of the limit. The same bench on the schematic gates of the
 biascap variant gives at most 3.93% for this group, so the extracted gates add about 1.8%.
 
+More capacitance does not mend the miss. Copies of the bench with four, five and six
+csl_biascap on the mixed group's bias, run by `signoff sim` at ss, -40 C on the extracted cells
+of commit 62a07fa, gave 5.18%, 4.80% and 4.52% after the inputs rise, against 5.75% with three,
+while the kick fell from 4.14 mV to 3.32 mV, 2.76 mV and 2.35 mV. Most of the deviation is
+therefore not carried by VBP. It comes with the late output edges of the NAND and NOR gates at
+ss, which fall inside the first window. These copies are not kept.
+
 Before the gates were drawn, a study run replaced the CSL-driven group of the bench by schematic
 stand-ins of the mixed group with every input of a gate on its driver (today_gates.sp and
 biascap_gates.sp):
