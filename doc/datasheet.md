@@ -173,31 +173,56 @@ below.
 ## Measured rows
 
 Figures from the benches on the extracted cells, at tt (1.2 V) and ss (1.08 V), each at -40,
-27, 125 and 150 C, in the signoff run of CI on a clean clone of commit 5370e59 (doc/runtime.md).
-The mismatch rows run 30 seeded samples at tt at each temperature. Each level and margin row
-measures csl_inv_1, csl_inv_2 and csl_inv_4, each driven by a like gate and loading a like gate,
-with csl_bias on a supply of its own. doc/levels.md, written by tools/worst.tcl from the same
-run, gives every cell's worst value at each corner, with the temperature and sample where it
-falls.
+27, 125 and 150 C, in the signoff run of CI on a clean clone of commit 62a07fa on 2 cores
+(doc/runtime.md). The mismatch rows run 30 seeded samples at tt at each temperature. Each level
+and margin row measures csl_inv_1, csl_inv_2, csl_inv_4 and every input of csl_nand2_1,
+csl_nand3_1 and csl_nor2_1, each gate driven by a like gate and loading a like gate, with
+csl_bias on a supply of its own. The inputs that are not swept sit at their enabling level (high
+for a NAND, low for a NOR), taken from a like gate. doc/levels.md, written by tools/worst.tcl
+from the same run, gives every cell's worst value at each corner, with the temperature, sample
+and input where it falls.
 
 | row | limit | tt | ss | status |
 |---|---|---|---|---|
 | voh (V) | at least 0.55 | 0.600 to 0.612 | 0.659 to 0.667 | met |
 | vol (V) | at most 0.15 | 0.022 to 0.036 | 0.021 to 0.035 | met |
-| swing (V) | at least 0.45 | 0.571 to 0.581 | 0.631 to 0.643 | met |
-| supply_step (%) | -5 to 5 | 2.05 to 2.59 | 3.53 to 3.91 | met |
-| nmh (V) | at least 0.10 | 0.128 to 0.210 | 0.129 to 0.209 | met |
-| nml (V) | at least 0.12 | 0.197 to 0.338 | 0.252 to 0.391 | met |
-| nmh_mismatch (V) | at least 0.05 | 0.099 to 0.222 | not run | met |
-| nml_mismatch (V) | at least 0.06 | 0.188 to 0.345 | not run | met |
-| voh_table1 (%) | reported | -0.23 to 1.74 | -2.25 to -0.45 | stretch |
+| swing (V) | at least 0.45 | 0.567 to 0.581 | 0.631 to 0.643 | met |
+| supply_step (%) | -5 to 5 | 2.03 to 2.59 | 3.53 to 3.91 | met |
+| nmh (V) | at least 0.10 | 0.128 to 0.303 | 0.129 to 0.308 | met |
+| nml (V) | at least 0.12 | 0.122 to 0.338 | 0.180 to 0.391 | met |
+| nmh_mismatch (V) | at least 0.05 | 0.099 to 0.319 | not run | met |
+| nml_mismatch (V) | at least 0.06 | 0.116 to 0.352 | not run | met |
+| voh_table1 (%) | reported | -0.23 to 2.35 | -2.25 to -0.40 | stretch |
 | bias_accuracy (%) | -5 to 5 | 1.91 to 4.81 | -4.08 to -0.23 | met |
 | bias_kick (mV) | -20 to 20 | -3.64 to 3.55 | -4.33 to 4.20 | met |
 | bias_kick_kit (mV) | -20 to 20 | -3.72 to 3.57 | -4.43 to 4.22 | met |
-| group_supply (%) | -5 to 5 | -2.74 to 3.01 | -3.04 to 4.69 | met |
-| group_supply_kit (%) | -5 to 5 | -2.75 to 2.48 | -3.09 to 2.94 | met |
-| group_spike_ratio | at least 10 | 26.6 to 147 | 19.7 to 72.5 | met |
+| bias_kick_gates (mV) | -20 to 20 | -3.62 to 3.55 | -4.31 to 4.20 | met |
+| group_supply (%) | -5 to 5 | -2.74 to 3.02 | -3.04 to 4.69 | met |
+| group_supply_kit (%) | -5 to 5 | -2.75 to 2.48 | -3.08 to 2.94 | met |
+| group_supply_gates (%) | -5 to 5 | -3.06 to 4.39 | -3.44 to 5.75 | missed at -40 C and 27 C, pending |
+| group_spike_ratio | at least 10 | 26.7 to 147 | 19.8 to 72.5 | met |
 | group_charge | reported | -1.07 to -0.04 | -0.89 to -0.02 | stretch |
+
+### Gates, worst input
+
+The worst value over each gate's inputs, from doc/levels.md. The levels agree between inputs to
+within 1 mV, so the table names the input only for the margins. Table I's VOH error of the
+gates lies between -2.25% (ss, -40 C) and +2.35% (csl_nand3_1, tt, 150 C).
+
+| cell | voh (V) | vol (V) | swing (V) | supply_step (%) | nmh (V), input | nml (V), input | nmh_mismatch (V), input | nml_mismatch (V), input |
+|---|---|---|---|---|---|---|---|---|
+| csl_nand2_1 | 0.6003, tt 27 C | 0.0357, tt 150 C | 0.5689, tt 150 C | 3.91, ss -40 C | 0.161, A, tt -40 C | 0.148, B, tt 150 C | 0.146, A, sample 12 | 0.142, A, sample 20 |
+| csl_nand3_1 | 0.6003, tt 27 C | 0.0357, tt 150 C | 0.5672, tt 150 C | 3.91, ss -40 C | 0.179, A, tt -40 C | 0.122, C, tt 150 C | 0.158, A, sample 14 | 0.116, C, sample 6 |
+| csl_nor2_1 | 0.6003, tt 27 C | 0.0357, tt 150 C | 0.5689, tt 150 C | 3.91, ss -40 C | 0.128, A, tt -40 C | 0.196, A, tt 150 C | 0.109, A, sample 4 | 0.188, A, sample 23 |
+| csl_inv_1, for comparison | 0.6003, tt 27 C | 0.0357, tt 150 C | 0.5707, tt 150 C | 3.91, ss -40 C | 0.128, tt -40 C | 0.197, tt 150 C | 0.099, sample 27 | 0.188, sample 13 |
+
+The mismatch samples run at tt, the high margin's at -40 C and the low margin's at 150 C. A NOR
+input behaves as an inverter, since its other device is off. A NAND has the inverter's VOH and,
+with every input high, its VOL. Its low margin is smaller than the inverter's, because each
+stack device is as wide as the stack is deep times ML: with the other devices fully on, the
+swept device alone is that much stronger than ML, and the output starts to fall at a lower
+input. csl_nand3_1 keeps 1.6 mV above row nml at tt, 150 C on input C, the device at VSS. Its
+high margin is larger than the inverter's for the same reason.
 
 ![Transfer curves of csl_inv_1](transfer.png)
 
@@ -210,10 +235,16 @@ that of csl_inv_1. The supply step is the change of the settled current from the
 low output state: in the low state MP sees more drain-source voltage and carries more current.
 The group rows run 16 csl_inv_1 on one csl_bias with its three csl_biascap, driven by CSL
 inverters (group_supply, bias_kick) or by sg13g2_inv_1 (the _kit rows), against 16 sg13g2_inv_1
-driven by sg13g2_inv_1, each gate loaded by a like gate and 2 fF. The rows judge the gates' own
+driven by sg13g2_inv_1, each gate loaded by a like gate and 2 fF. The _gates rows run 4
+csl_inv_1, 4 csl_nand2_1, 4 csl_nand3_1 and 4 csl_nor2_1 on a csl_bias and three csl_biascap of
+their own, each at the input pattern that moved the supply of 16 like gates most: a NAND
+switches on A with its other inputs held high, a NOR on both inputs from one driver
+(doc/group_study.md). The mixed group misses group_supply_gates at ss after its inputs rise,
+5.75% at -40 C and 5.40% at 27 C, because the NAND and NOR outputs fall 1.2 ns to 1.4 ns after
+the edge, inside the first window. More hold capacitance hardly changes it (doc/group_study.md). The rows judge the gates' own
 supply, with the bias on a supply of its own. On a rail shared with the bias and its capacitors,
-which return the charge that the outputs couple into VBP, the same run gave up to 3.85% at tt
-and 6.65% at ss, -40 C, and a spike ratio of 12.2 at tt and 9.29 at ss, -40 C (two listed misses
+which return the charge that the outputs couple into VBP, the same run gave up to 3.86% at tt
+and 6.66% at ss, -40 C, and a spike ratio of 12.3 at tt and 9.36 at ss, -40 C (two listed misses
 of tests/group_rail.test). group_charge is the excess charge of 16 sg13g2_inv_1 over that of 16
 csl_inv_1 over 250 ns after the edge, signed.
 
