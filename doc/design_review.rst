@@ -233,8 +233,9 @@ three csl_biascap (64 sites each, PMOS and NMOS capacitors of 4.52 um fingers) o
      - blocker
      - The hold capacitors act on VBP for every gate kind.
      - Rows bias_kick_gates and group_supply_gates on 4 of each extracted gate kind at its
-       worst input pattern (signoff sim): the kick is met at 4.31 mV, the supply is missed at
-       5.75% at ss, -40 C and stays pending.
+       worst input pattern (signoff run of CI of 62a07fa): the kick is met at 4.31 mV, the
+       supply is missed at 5.75% at ss, -40 C and stays pending. With four to six hold
+       capacitors it still reaches 5.18% to 4.52% (doc/group_study.md).
    * - A3
      - A csl2cmos first stage that swings rail to rail couples at least 3.4 times a gate's charge
        into VBP.
