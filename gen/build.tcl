@@ -106,7 +106,7 @@ proc write_views {name kind result out} {
     views::cdl $name [dict get $result ports] [dict get $result directions] [dict get $result devices] \
         [file join $out cdl $name.cdl]
     views::write_lef $name [file join $out lef $name.lef]
-    views::verilog $name $kind [file join $out verilog $name.v]
+    views::verilog $name $kind [dict get $result ports] [file join $out verilog $name.v]
 }
 
 # a Tcl error would leave magic at its prompt and exiting 0, so every error ends here

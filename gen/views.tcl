@@ -41,14 +41,15 @@ proc views::write_lef {name path} {
     close $fd
 }
 
-# functional model; the bias pins carry no logic
-proc views::verilog {name kind path} {
+# functional model; the bias pins carry no logic, and a gate's inputs are its drawn ports
+# other than Y, the bias and the rails
+proc views::verilog {name kind ports path} {
     set fd [open $path w]
     puts $fd "// $name, written by gen/build.tcl"
     puts $fd "`timescale 1ns / 1ps"
     switch $kind {
         inv - nand2 - nand3 - nor2 {
-            set inputs [dict get {inv {A} nand2 {A B} nand3 {A B C} nor2 {A B}} $kind]
+            set inputs [lmap port $ports {expr {$port in {Y VBP VDD VSS} ? [continue] : $port}}]
             set primitive [dict get {inv not nand2 nand nand3 nand nor2 nor} $kind]
             puts $fd "module $name (Y, [join $inputs {, }], VBP);"
             puts $fd "    output Y;"
