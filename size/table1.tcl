@@ -17,10 +17,19 @@ proc table1::fit {folder corner temp} {
     if {[catch {source $path} message]} {
         error "table1: $path cannot be read ($message)"
     }
-    if {![dict exists $fits $corner $temp]} {
+    # signoff may give the temperature as 27.0, so the keys are compared as numbers
+    set key ""
+    if {[dict exists $fits $corner] && [string is double -strict $temp]} {
+        foreach written [dict keys [dict get $fits $corner]] {
+            if {[string is double -strict $written] && $written == $temp} {
+                set key $written
+            }
+        }
+    }
+    if {$key eq ""} {
         error "table1: $path has no fit for $corner at $temp C"
     }
-    set fit [dict get $fits $corner $temp]
+    set fit [dict get $fits $corner $key]
     foreach key {vt n kp l w} {
         if {![dict exists $fit $key]} {
             error "table1: the fit for $corner at $temp C has no $key"

@@ -38,6 +38,18 @@ test table1-missing-temperature {a temperature without a fit is named} -body {
     table1::fit $table_fits tt 85
 } -returnCodes error -match glob -result {table1: *tt.tcl has no fit for tt at 85 C}
 
+test table1-decimal-temperature {a temperature written as 27.0 finds the fit of 27 C} -body {
+    expr {[table1::fit $table_fits tt 27.0] eq [table1::fit $table_fits tt 27]}
+} -result 1
+
+test table1-near-temperature {a temperature 0.01 C off a fit has none} -body {
+    table1::fit $table_fits tt 27.01
+} -returnCodes error -match glob -result {table1: *tt.tcl has no fit for tt at 27.01 C}
+
+test table1-garbled-temperature {a temperature that is not a number is named} -body {
+    table1::fit $table_fits tt warm
+} -returnCodes error -match glob -result {table1: *tt.tcl has no fit for tt at warm C}
+
 test table1-garbled-fit {a fit without n fails} -setup {
     set folder [file join [temporaryDirectory] garbled_fits]
     file mkdir $folder
