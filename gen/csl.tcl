@@ -142,8 +142,11 @@ proc csl::logic {name kind current gv voh sizing} {
             [dict get $device w] [dict get $logic l] [dict get $device nf] $nets]
     }
 
+    # inner nodes of the stacks and the y of their Metal2 lines
+    set lines {N1 0.70 N2 1.30}
+
     # gates; a pad sits over a column that does not rise past the NMOS row, so over the
-    # sources unless they are N2
+    # sources unless their line lies above the row
     set vbp_x [spec::get vbp_track_x]
     gate_bar $mp {*}[dict get $channel pbar] [expr {$vbp_x - [r cont] / 2.0 - [r cont_poly_enclosure]}]
     bias_pin VBP input $vbp_x $channel
@@ -154,7 +157,8 @@ proc csl::logic {name kind current gv voh sizing} {
         set nf [dict get $device nf]
         gate_bar $geometry {*}[dict get $channel nbar]
         set column [expr {2 * (($nf + 1) / 4)}]
-        if {[dict get $device source] eq "N2"} {
+        set source [dict get $device source]
+        if {[dict exists $lines $source] && [dict get $lines $source] > [lindex [dict get $geometry activ] 3]} {
             incr column [expr {$column < $nf ? 1 : -1}]
         }
         set pad [nmos_gate_contact $geometry $column $channel 0.20]
@@ -163,7 +167,6 @@ proc csl::logic {name kind current gv voh sizing} {
     }
 
     # sources to the rails, drains to the output strap, inner nodes to their Metal2 lines
-    set lines {N1 0.70 N2 1.30}
     set edges {}
     foreach device [list $mp $md {*}$placed] {
         set found [wire_columns $device $channel $lines]

@@ -49,7 +49,10 @@ proc views::verilog {name kind ports path} {
     puts $fd "`timescale 1ns / 1ps"
     switch $kind {
         inv - nand2 - nand3 - nor2 {
-            set inputs [lmap port $ports {expr {$port in {Y VBP VDD VSS} ? [continue] : $port}}]
+            set inputs [lmap port $ports {
+                if {$port in {Y VBP VDD VSS}} continue
+                set port
+            }]
             set primitive [dict get {inv not nand2 nand nand3 nand nor2 nor} $kind]
             puts $fd "module $name (Y, [join $inputs {, }], VBP);"
             puts $fd "    output Y;"
