@@ -1,8 +1,9 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG = signoff/sg13g2_csl.toml
 LOGS = build/logs
+JOBS ?= $(shell nproc)
 
-.PHONY: all cells cell extract fits fresh-fits drives levels study views test tests suite signoff run-signoff clean
+.PHONY: all cells cell extract fits fresh-fits characterise fresh-liberty liberty drives levels study views test tests suite signoff run-signoff clean
 
 all: cells
 
@@ -22,9 +23,9 @@ cell:
 	@grep -a '^built' $(LOGS)/$(NAME).log
 
 # the netlists that benches and tests simulate, from signoff's extraction, with the kit's
-# sg13g2_inv_1 that the group bench sets against csl_inv_1
+# sg13g2_inv_1 and sg13g2_nand2_1 that the group and noise benches set against the CSL cells
 extract: cells
-	@signoff extract $(CONFIG) $$(tclsh tools/cell_names.tcl) sg13g2_inv_1 > $(LOGS)/extract.log 2>&1 || { tail -20 $(LOGS)/extract.log; exit 1; }
+	@signoff extract $(CONFIG) $$(tclsh tools/cell_names.tcl) sg13g2_inv_1 sg13g2_nand2_1 > $(LOGS)/extract.log 2>&1 || { tail -20 $(LOGS)/extract.log; exit 1; }
 	@grep -c '^wrote' $(LOGS)/extract.log | sed 's/$$/ cells extracted/'
 
 # fits of sg13_lv_nmos and the stack factors into build/fits, then over the committed ones
@@ -34,6 +35,28 @@ fresh-fits:
 
 fits: fresh-fits
 	cp build/fits/*.tcl size/fits/
+
+# every cell at tt and ss, one ngspice worker for each cell and corner in a run folder
+# of its own under build/char, then the Liberty of each corner into build/lib
+CHARACTERISED = $(shell tclsh tools/cell_names.tcl)
+CHARACTERISE = $(foreach corner,tt ss,$(addprefix char-$(corner)-,$(CHARACTERISED)))
+
+char-%:
+	@mkdir -p $(LOGS)
+	@tclsh char/char.tcl --corner $(word 1,$(subst -, ,$*)) --cell $(word 2,$(subst -, ,$*)) > $(LOGS)/$@.log 2>&1 \
+	    || { cat $(LOGS)/$@.log; exit 1; }
+	@grep '^char: .*arc' $(LOGS)/$@.log | tail -1
+
+characterise:
+	@$(MAKE) --no-print-directory -j$(JOBS) $(CHARACTERISE)
+
+fresh-liberty: characterise
+	@for corner in tt ss; do tclsh char/liberty.tcl --corner $$corner || exit 1; done
+
+# the committed Liberty, and the Verilog models whose delays come from it
+liberty: fresh-liberty
+	cp build/lib/*.lib lib/
+	$(MAKE) --no-print-directory views
 
 # the generator's largest inverter, a 4 I0 inverter and the largest NAND3 (10 uA; 15 uA needs
 # 84 sites) at the library's Gv and VOH, and the narrowest fingers that it accepts (diode and
@@ -86,6 +109,8 @@ test:
 	@$(MAKE) --no-print-directory suite
 	@start=$$(date +%s); $(MAKE) --no-print-directory fresh-fits || exit 1; echo "make: fits took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory drives || exit 1; echo "make: drives took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory fresh-liberty || exit 1; \
+	    echo "make: characterisation took $$(( $$(date +%s) - start )) s on $(JOBS) workers"
 	@$(MAKE) --no-print-directory run-signoff
 
 clean:

@@ -116,6 +116,7 @@ if {[catch {
     }
     source [file join $root size table1.tcl]
     source [file join $root size stack.tcl]
+    source [file join $root char liberty.tcl]
     source [file join $root cells cells.tcl]
 
     set args [lrange $argv [expr {[lsearch -glob $argv *build.tcl] + 1}] end]

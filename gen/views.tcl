@@ -1,4 +1,10 @@
-namespace eval views {}
+namespace eval views {
+    # Verilog delays: the typical Liberty at this input slew and load
+    variable liberty {lib sg13g2_csl_typ_1p20V_27C.lib}
+    variable slew 0.3e-9
+    variable load 10e-15
+    variable timing {}
+}
 
 proc views::si {value} {
     return [format %gu $value]
@@ -60,6 +66,7 @@ proc views::verilog {name kind ports path} {
             puts $fd "    input VBP;"
             puts $fd ""
             puts $fd "    $primitive (Y, [join $inputs {, }]);"
+            puts $fd [join [specify $name $inputs] \n]
         }
         bias {
             puts $fd "module $name (VBP, VBN);"
@@ -76,4 +83,31 @@ proc views::verilog {name kind ports path} {
     }
     puts $fd "endmodule"
     close $fd
+}
+
+# a specify block with each input's rise and fall delay to Y from the typical Liberty, read once
+proc views::specify {name inputs} {
+    variable liberty
+    variable slew
+    variable load
+    variable timing
+    set path [file join $::root {*}$liberty]
+    if {$timing eq ""} {
+        set timing [liberty::load $path]
+    }
+    if {![dict exists $timing $name]} {
+        return [list "" "    // no delays: $name is not in [file join {*}$liberty]"]
+    }
+    set lines [list "" "    // delays of [file join {*}$liberty] at an input slew of [expr {$slew * 1e9}] ns\
+        and a load of [expr {$load * 1e12}] pF" "    specify"]
+    foreach input $inputs {
+        if {![dict exists $timing $name arcs $input cell_rise] || ![dict exists $timing $name arcs $input cell_fall]} {
+            error "views: [file join {*}$liberty] has no delay of $name from $input"
+        }
+        set rise [liberty::at [dict get $timing $name arcs $input cell_rise] $slew $load]
+        set fall [liberty::at [dict get $timing $name arcs $input cell_fall] $slew $load]
+        lappend lines [format "        (%s => Y) = (%.3f, %.3f);" $input [expr {$rise * 1e9}] [expr {$fall * 1e9}]]
+    }
+    lappend lines "    endspecify"
+    return $lines
 }

@@ -6,4 +6,10 @@ module csl_nand2_1 (Y, A, B, VBP);
     input VBP;
 
     nand (Y, A, B);
+
+    // delays of lib/sg13g2_csl_typ_1p20V_27C.lib at an input slew of 0.3 ns and a load of 0.01 pF
+    specify
+        (A => Y) = (0.611, 0.265);
+        (B => Y) = (1.172, 0.323);
+    endspecify
 endmodule

@@ -6,4 +6,10 @@ module csl_nor2_1 (Y, A, B, VBP);
     input VBP;
 
     nor (Y, A, B);
+
+    // delays of lib/sg13g2_csl_typ_1p20V_27C.lib at an input slew of 0.3 ns and a load of 0.01 pF
+    specify
+        (A => Y) = (0.496, 0.272);
+        (B => Y) = (0.496, 0.272);
+    endspecify
 endmodule
