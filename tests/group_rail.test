@@ -39,8 +39,8 @@ proc inside {values low high} {
 set rail_values [group-at-ss-cold]
 
 # The group's bias and its three csl_biascap return the charge that the outputs couple into
-# VBP through their own VDD pins, so on a rail shared with the gates the supply moves more
-# than the gates' own, which row group_supply judges.
+# VBP through their own VDD pins, so on a rail shared with the gates, which row group_supply
+# judges, the supply moves more than the gates' own.
 test group-rail-supply {on a shared rail, the group's supply stays within 5% at ss, -40 C} -body {
     inside [dict get $rail_values supply_dev_rail_pct] -5 5
 } -result within
@@ -49,7 +49,7 @@ test group-rail-spike {on a shared rail, the kit group's peak is 10 times the CS
     inside [dict get $rail_values spike_ratio_rail] 10 1e9
 } -result within
 
-test group-own-supply {the gates' own supply holds row group_supply at ss, -40 C} -body {
+test group-own-supply {the gates' own supply stays within 5% at ss, -40 C} -body {
     inside [dict get $rail_values supply_dev_pct] -5 5
 } -result within
 
