@@ -3,7 +3,7 @@ CONFIG = signoff/sg13g2_csl.toml
 LOGS = build/logs
 JOBS ?= $(shell nproc)
 
-.PHONY: all cells cell extract fits fresh-fits characterise fresh-liberty liberty drives levels study views test tests suite signoff run-signoff clean
+.PHONY: all cells cell extract fits fresh-fits characterise fresh-liberty liberty drives levels noise study views test tests suite signoff run-signoff clean
 
 all: cells
 
@@ -83,6 +83,11 @@ levels:
 	    --cells $$(echo $$entries | tr ' ' ,) --rows $(LEVEL_ROWS) --cell-rows voh_table1 \
 	    --run "$${RUN:-the last signoff run}" > build/levels.md
 	mv build/levels.md doc/levels.md
+
+# doc/noise.md and doc/noise.png from the noise bench's runs of the last signoff run
+noise:
+	tclsh tools/noise_table.tcl --run "$${RUN:-the last signoff run}"
+	python3 tools/plot_noise.py
 
 # benches/group.sp on the schematic variants of doc/group_study.md
 STUDY = today cap4x cap8x biascap diode16 driver driver_cap8x cascode cascode_well today_gates biascap_gates
