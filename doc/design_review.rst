@@ -30,9 +30,18 @@ First review
        measured.
      - blocker
      - Each corner's Liberty file takes its thresholds from that corner's simulated levels (delay
-       at mid-swing, slew at 20% and 80% of the swing).
-     - Not built yet: there is no Liberty file. The threshold test and signoff's arcs check on the
-       FSCL cells at ss come with characterisation (pending rows ``liberty`` and ``arcs``).
+       at mid-swing, slew at 20% and 80% of the swing). signoff's arcs check drives an input
+       with stated levels between those levels and reads the thresholds as shares of them, so
+       the CSL files state shares of the swing (50%, 20% and 80%), not of VDD, and their header
+       gives the volts. The input levels are those of a driving csl_inv_1 at each corner, kept
+       once in the library's ``levels``, and char/char.tcl refuses levels more than 2 mV from
+       the driving gate's.
+     - Tests ``liberty-thresholds-typical`` and ``liberty-thresholds-slow`` simulate the driving
+       gate at tt, 27 C and ss, 125 C and find every threshold of the committed CSL files at
+       least 15% of the swing inside its levels; ``liberty-threshold-past`` (14%) fails and
+       ``liberty-threshold-inside`` (16%) passes. signoff's arcs check passes for every CSL
+       logic cell at tt and ss (signoff run). The FSCL library and its arcs at ss come with the
+       FSCL cells (pending).
    * - R2
      - A device wider than its row region (about 1 um of NMOS and 1.2 um of PMOS Activ) is either
        refused or drawn as one finger into the well.
@@ -58,9 +67,12 @@ First review
        configuration (``fixture`` of the library, used by the logic check) and in
        benches/bias.sp, benches/levels.sp and benches/margins.sp, where drivers and loads take a
        third supply. Energy follows signoff's rule or is declared under ``differs``.
-     - The fixture is built and the logic check runs with it (signoff run). The leakage test
-       (csl_inv_1 at tt against I0 x VDD within 5%) is not built yet, since there is no Liberty
-       (pending row ``liberty``).
+     - The fixture is built, and the logic and arcs checks run with it (signoff run). char/char.tcl
+       takes the same fixture from the configuration. Test ``char-inverter-leakage`` finds the
+       leakage of csl_inv_1 in the committed typical Liberty within 5% of I0 x VDD = 12 uW in each
+       state (12.23 uW and 12.51 uW), and signoff's arcs check finds every leakage state of every
+       logic cell within its factor of 1.35. Energy follows signoff's rule, and its arcs check
+       passes it for every logic cell at tt and ss, so nothing is declared under ``differs``.
    * - R4
      - One shared VBP couples every switching output into every current source, so the
        disturbance grows with the square of the group size.
@@ -96,7 +108,11 @@ First review
      - ``signoff validate`` on the spec file (every signoff run) and the bias bench on the
        extracted cells: bias_accuracy is met at both corners, from +1.9% to +4.8% at tt and from
        -4.1% to -0.2% at ss, over -40, 27, 125 and 150 C (signoff run). supply_step is met, from
-       +2.1% to +3.9%.
+       +2.1% to +3.9%. The new row group_vdd_step has two-sided limits. The noise bench's binding
+       figure, spike_ratio, is a ratio of two peak magnitudes and cannot be negative; it is met
+       from 25.4 to 248 over tt and ss and the four temperatures (signoff run of ``make test`` on
+       commit 9224011). Its delay can be negative in the Liberty at slow input slews, where the
+       output switches before the input reaches mid-swing, and row delay is a reported one.
    * - R8
      - The FSCL swing is below its 0.20 V row at -40 C with xi = 0.8.
      - major

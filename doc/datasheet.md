@@ -174,7 +174,9 @@ below.
 
 Figures from the benches on the extracted cells, at tt (1.2 V) and ss (1.08 V), each at -40,
 27, 125 and 150 C, in the signoff run of CI on a clean clone of commit 62a07fa on 2 cores
-(doc/runtime.md). The mismatch rows run 30 seeded samples at tt at each temperature. Each level
+(doc/runtime.md). The group rows on the shared rail, and the rows spike, spike_ratio, delay and
+max_rate of the CSL cells, are from the signoff run of `make test` on commit 9224011 on 8 cores,
+which gave the other rows the same values. The mismatch rows run 30 seeded samples at tt at each temperature. Each level
 and margin row measures csl_inv_1, csl_inv_2, csl_inv_4 and every input of csl_nand2_1,
 csl_nand3_1 and csl_nor2_1, each gate driven by a like gate and loading a like gate, with
 csl_bias on a supply of its own. The inputs that are not swept sit at their enabling level (high
@@ -197,11 +199,16 @@ and input where it falls.
 | bias_kick (mV) | -20 to 20 | -3.64 to 3.55 | -4.33 to 4.20 | met |
 | bias_kick_kit (mV) | -20 to 20 | -3.72 to 3.57 | -4.43 to 4.22 | met |
 | bias_kick_gates (mV) | -20 to 20 | -3.62 to 3.55 | -4.31 to 4.20 | met |
-| group_supply (%) | -5 to 5 | -2.74 to 3.02 | -3.04 to 4.69 | met |
-| group_supply_kit (%) | -5 to 5 | -2.75 to 2.48 | -3.08 to 2.94 | met |
-| group_supply_gates (%) | -5 to 5 | -3.06 to 4.39 | -3.44 to 5.75 | missed at -40 C and 27 C, pending |
-| group_spike_ratio | at least 10 | 26.7 to 147 | 19.8 to 72.5 | met |
+| group_supply (%), shared rail | -5 to 5 | -3.33 to 3.86 | -3.88 to 6.66 | missed at ss, -40 C, pending |
+| group_supply_kit (%), shared rail | -5 to 5 | not printed yet | not printed yet | pending |
+| group_supply_gates (%), shared rail | -5 to 5 | not printed yet | not printed yet | pending |
+| group_spike_ratio, shared rail | at least 10 | 12.3 to 75.7 | 9.36 to 39.9 | missed at ss, -40 C, pending |
+| group_vdd_step (%) | -1 to 1 | not printed yet | not printed yet | pending |
 | group_charge | reported | -1.07 to -0.04 | -0.89 to -0.02 | stretch |
+| spike (uA) | reported | 0.69 to 4.41 | 0.82 to 4.28 | stretch |
+| spike_ratio | at least 10 | 43.4 to 248 | 25.4 to 125 | met |
+| delay (ps) | reported | 353 to 839 | 454 to 866 | stretch |
+| max_rate (MHz) | reported | 310 to 605 | 348 to 579 | stretch |
 
 ### Gates, worst input
 
@@ -245,10 +252,120 @@ the edge, inside the first window. More hold capacitance hardly changes it (doc/
 supply, with the bias on a supply of its own. On a rail shared with the bias and its capacitors,
 which return the charge that the outputs couple into VBP, the same run gave up to 3.86% at tt
 and 6.66% at ss, -40 C, and a spike ratio of 12.3 at tt and 9.36 at ss, -40 C (two listed misses
-of tests/group_rail.test). group_charge is the excess charge of 16 sg13g2_inv_1 over that of 16
-csl_inv_1 over 250 ns after the edge, signed.
+of tests/group_rail.test). The specification's group rows now judge that shared rail, as a row does, and those figures
+are pending until the circuit keeps the returned charge off the supply; the gates' own rail
+stays printed without a row. group_charge is the excess charge of 16 sg13g2_inv_1 over that of
+16 csl_inv_1 over 250 ns after the edge, signed.
 
 After the supply ramps up in 10 ns, a gate's current settles within 1% in 182 ns to 235 ns with
 the three csl_biascap on its bias, against 28 ns to 35 ns for a csl_bias alone (benches/bias.sp,
 same run, over tt and ss and the four temperatures). Every other row of the specification is pending, as listed in
 signoff/pending.
+
+## Timing and power
+
+Both Liberty files, lib/sg13g2_csl_typ_1p20V_27C.lib and lib/sg13g2_csl_slow_1p08V_125C.lib, are
+written by `make liberty` from ngspice runs on the netlists of `signoff extract`, with csl_bias
+and its 10 uA reference on a supply of their own, as in signoff's fixture. An input swings as a
+straight ramp between the levels of a driving csl_inv_1 at that corner, 0.0264 V and 0.6003 V at
+tt, 27 C and 0.0329 V and 0.6650 V at ss, 125 C. Delays are taken at 50% and slews between 20%
+and 80% of that swing, on inputs and outputs, and the files state their thresholds as such
+shares, since signoff's arcs check reads them so for an input with stated levels. Each arc has
+7 by 7 tables, input slews of 20 ps to 4 ns by loads of 1 fF to 96 fF for each unit of I0. The
+arcs check of the same signoff run passed every delay, slew, capacitance, leakage and energy
+item of the six logic cells at both corners, the worst delay 1.2% from ngspice.
+
+Each cell's slowest input, at an input slew of 0.3 ns and a load of 10 fF (the point of the
+Verilog delays), from the committed Liberty:
+
+| cell | corner | input | rise (ps) | fall (ps) | output slew rise / fall (ps) | input capacitance (fF) | static power (uW) |
+|---|---|---|---|---|---|---|---|
+| csl_inv_1 | tt | A | 433 | 260 | 572 / 147 | 8.93 | 12.37 |
+| csl_inv_2 | tt | A | 274 | 227 | 374 / 119 | 17.55 | 24.74 |
+| csl_inv_4 | tt | A | 194 | 208 | 282 / 110 | 34.38 | 49.47 |
+| csl_nand2_1 | tt | B | 1172 | 323 | 986 / 159 | 17.29 (A), 16.75 (B) | 12.30 |
+| csl_nand3_1 | tt | C | 2439 | 437 | 1728 / 209 | 25.70 (A), 24.75 (B), 24.87 (C) | 12.26 |
+| csl_nor2_1 | tt | A, B | 496 | 272 | 650 / 160 | 8.94 (A), 8.92 (B) | 12.44 |
+| csl_inv_1 | ss | A | 551 | 260 | 689 / 173 | 9.18 | 10.59 |
+| csl_inv_2 | ss | A | 365 | 222 | 446 / 141 | 18.04 | 21.17 |
+| csl_inv_4 | ss | A | 276 | 200 | 334 / 131 | 35.31 | 42.34 |
+| csl_nand2_1 | ss | B | 1454 | 331 | 1284 / 195 | 17.76 (A), 17.30 (B) | 10.49 |
+| csl_nand3_1 | ss | C | 2965 | 461 | 2307 / 266 | 26.39 (A), 25.41 (B), 25.23 (C) | 10.45 |
+| csl_nor2_1 | ss | A, B | 627 | 274 | 788 / 188 | 9.18 (A), 9.17 (B) | 10.68 |
+
+The input next to the output is the fastest of a NAND: csl_nand2_1 rises from A in 611 ps and
+csl_nand3_1 in 779 ps at tt. The slow rise from the input at VSS comes from the inner nodes of
+the stack, which the source must charge with the output. VBP presents 21.8 fF for each unit of
+I0, csl_bias's VBN 74.7 fF and csl_biascap's VBP 627 fF at tt.
+
+A CSL gate draws its bias current in every state, so its leakage in Liberty is that current
+times VDD, and the states of a cell lie within 4% of each other. Its internal energy is
+the supply's energy less the standing current and less the load's C VDD^2 / 2, as signoff's
+arcs check takes it, so it is negative: a CSL output charges its load from the bias current
+that the supply delivers in every state, so the supply draws no extra charge for it, and STA's
+switching power plus this internal energy gives the small remainder that the supply really
+draws. A slow input gives a negative delay, since the
+output switches when the input crosses about 0.39 V, above mid-swing. Every cell is dont_use in
+both files, so that synthesis never maps CMOS logic onto CSL levels.
+
+The tables assume a linear load. A CSL input's capacitance is small below Vt and large above it,
+so a CSL gate loaded by another reaches mid-swing sooner on a rising output, and later on a
+falling one, than the Liberty says. In the noise bench, csl_inv_1 at tt, 27 C loaded by
+csl_inv_1 and 2 fF rises in 332 ps and falls in 432 ps, where its typical tables give 473 ps and
+336 ps at the same input slews and a load of 2 fF plus the Liberty's 8.93 fF. Over a path of
+alternate edges the two errors partly cancel (764 ps against 809 ps). The test of this
+comparison is a listed miss (noise-delay-liberty).
+
+## Switching noise
+
+benches/noise.sp runs every CSL logic cell beside sg13g2_inv_1 and sg13g2_nand2_1, each on a
+VDD of its own, driven by its family's inverter and loading another and 2 fF; a NAND switches on
+A with its other inputs held high, a NOR on A with B held low, and each CSL cell has a csl_bias
+of its own. The spike is the largest deviation of the cell's VDD current from its settled value
+after either edge, and the spike ratio the quieter kit cell's spike over the CSL cell's. doc/noise.md
+(`make noise`) gives every figure at tt, 27 C and at its worst over tt and ss and the four
+temperatures, from the signoff run of `make test` on commit 9224011 on 8 cores:
+
+| cell | spike, tt 27 C (uA) | spike ratio, tt 27 C | least spike ratio | delay, tt 27 C (ps) | largest delay | max rate, tt 27 C (MHz) | least max rate |
+|---|---|---|---|---|---|---|---|
+| csl_inv_1 | 1.08 | 167 | 80.3 (ss, -40 C) | 432 | 494 (ss, -40 C) | 501 | 372 (tt, 150 C) |
+| csl_inv_2 | 1.95 | 92.8 | 46.2 (ss, -40 C) | 490 | 594 (ss, -40 C) | 575 | 419 (ss, 150 C) |
+| csl_inv_4 | 4.03 | 44.8 | 25.4 (ss, -40 C) | 679 | 866 (ss, -40 C) | 540 | 385 (tt, 150 C) |
+| csl_nand2_1 | 0.965 | 187 | 91.6 (ss, -40 C) | 484 | 661 (ss, 150 C) | 470 | 340 (tt, 150 C) |
+| csl_nand3_1 | 0.976 | 185 | 95.3 (ss, -40 C) | 627 | 853 (ss, 150 C) | 428 | 311 (tt, 150 C) |
+| csl_nor2_1 | 1.20 | 151 | 74.0 (ss, -40 C) | 451 | 540 (ss, 150 C) | 455 | 341 (tt, 150 C) |
+| sg13g2_inv_1 | 184 | | | 29.8 | 47.5 (ss, 125 C) | 14108 | 8464 (ss, 27 C) |
+| sg13g2_nand2_1 | 181 | | | 46.2 | 75.5 (ss, 150 C) | 13697 | 8267 (ss, 27 C) |
+
+Row spike_ratio is met at every corner and temperature, least 25.4 for csl_inv_4 at ss, -40 C.
+"Digital circuit techniques for mixed analog/digital circuits applications" (Section II) finds
+CSL spikes about a factor of 10 below those of static CMOS; here the unit gates' spikes lie 151
+to 187 times below at tt, 27 C and at least 74 times below anywhere, and csl_inv_4, which steers
+four times the current, at least 25 times. The delay is the larger of the two edges. csl_inv_4
+is slower than csl_inv_1 here because its 34 fF input is driven by csl_inv_1. The highest toggle
+rate is that of a square wave at the drivers' input at which the output still swings 0.45 V; at
+tt, 27 C csl_inv_1 swings 0.464 V at 5% below its rate and 0.443 V at 5% above it, over 8
+periods in a separate run (test noise-rate-second).
+
+The spike of csl_inv_1 is carried by the drain junction of its current source and the wiring
+from Y to VDD, 0.606 fF in all at the mid-swing bias, times the output's steepest slope, 1.55
+V/ns on its fall: 0.94 uA by hand against 1.08 uA simulated. The rest is the source's channel,
+whose current rises by some 0.06 uA while the falling output pulls VBP about 1 mV low through
+its gate-drain capacitance (test noise-inverter-hand).
+
+![VDD current of csl_inv_1 and sg13g2_inv_1 at one rising output](noise.png)
+
+The plot, drawn by tools/plot_noise.py from the same run at tt, 27 C, shows each cell's VDD
+current through one rising output. The CSL current moves by about 0.7 uA around its 10.4 uA and
+steps down by the supply step as the output settles high; the kit inverter draws a spike of 184
+uA and nothing before or after.
+
+The power-delay product of csl_inv_1 at tt, 27 C under this load is its static power times its
+delay, 12.37 uW x 432 ps = 5.3 fJ, with 0.08 fJ of switching energy above that for each output
+edge; sg13g2_inv_1 draws 5.44 fJ from its supply for each output edge under the same load and
+switches in 29.8 ps. For each switching event at its fastest rate the CSL gate spends about the
+energy of the kit's, but it spends it whether it switches or not: at an activity of 10 MHz of
+output edges the kit inverter averages 0.05 uW against the CSL gate's 12.4 uW. The kit figure is
+within 7% of the kit's own Liberty (internal energy and C VDD^2 / 2 at the same slew and load,
+test noise-energy-kit).
+
