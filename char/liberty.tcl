@@ -48,14 +48,19 @@ proc liberty::read-result {path} {
     return $result
 }
 
-# cell area from the width and height of its LEF
-proc liberty::area {path} {
+proc liberty::read-text {path} {
     if {![file readable $path]} {
         fail "$path: file not found"
     }
     set fd [open $path]
     set text [read $fd]
     close $fd
+    return $text
+}
+
+# cell area from the width and height of its LEF
+proc liberty::area {path} {
+    set text [read-text $path]
     if {![regexp -line {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
         fail "$path has no SIZE"
     }
@@ -320,12 +325,7 @@ proc liberty::list-of {text} {
 # {cell {pins {PIN capacitance} arcs {RELATED {cell_rise TABLE ...}} leakage {WHEN watts}}}, where
 # a table is {slews loads rows} in s, F and s, and the cell's own leakage is under the state {}
 proc liberty::load {path} {
-    if {![file readable $path]} {
-        fail "$path: file not found"
-    }
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
+    set text [read-text $path]
     lassign [parse [tokens $text]] kind library names items
     set cells {}
     foreach group [groups $items cell] {
@@ -371,12 +371,7 @@ proc liberty::load {path} {
 # must lie at least margin of the simulated swing inside the simulated low and high levels
 # (design review R1); gives the faults.
 proc liberty::threshold-faults {path levels simulated {margin 0.15}} {
-    if {![file readable $path]} {
-        fail "$path: file not found"
-    }
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
+    set text [read-text $path]
     set items [lindex [parse [tokens $text]] 3]
     lassign $levels low high
     lassign $simulated vol voh
