@@ -79,8 +79,10 @@ MN0, which centres the systematic error of the PMOS mirror between tt and ss.
 When many gates on one csl_bias switch together, each output couples the charge of its source's
 gate-drain capacitance into VBP, and the kick on VBP moves every source at once. The library
 holds VBP with capacitance: every csl_bias gets three csl_biascap on its VBP net, placed beside
-it. With them, 16 csl_inv_1 switching together keep their supply current within the 5% of row
-group_supply, whether CSL gates or kit cells drive them. doc/group_study.md compares this
+it. With them, 16 csl_inv_1 switching together keep the current of their own supply within 5%,
+whether CSL gates or kit cells drive them. On the rail that they share with the bias and its
+capacitors, which row group_supply judges, they reach 6.66% at ss, -40 C (Measured rows), and
+that row is pending. doc/group_study.md compares this
 circuit with a VBP driver, a larger diode and a PMOS cascode, and gives the reasons for the
 choice. The capacitor costs area only:
 
