@@ -1,4 +1,4 @@
-package require json
+source [file join [file dirname [file normalize [info script]]] worst.tcl]
 
 namespace eval noise {
     variable options {--runs --limits --run --out}
@@ -35,32 +35,19 @@ proc noise::arguments {arguments} {
     return $given
 }
 
-# corner names and, for each figure, the temperatures of its row, read by python3's tomllib
+# corner names and, for each figure, the temperatures of its row
 proc noise::read-limits {path} {
     variable figures
-    if {![file exists $path]} {
-        error "noise_table: $path: file not found"
+    if {[catch {worst::read-limits $path} found]} {
+        error "noise_table: [regsub {^worst: } $found {}]"
     }
-    set reader {
-import json, sys, tomllib
-with open(sys.argv[1], "rb") as handle:
-    limits = tomllib.load(handle)
-print(json.dumps({"spec": limits.get("spec", []), "corner": limits.get("corner", [])}))
-}
-    if {[catch {exec python3 -c $reader $path 2>@1} text]} {
-        error "noise_table: $path: cannot be read ($text)"
-    }
-    set limits [json::json2dict $text]
-    set corners {}
-    foreach entry [dict get $limits corner] {
-        lappend corners [dict get $entry name]
-    }
+    lassign $found specs corners
     if {[llength $corners] == 0} {
         error "noise_table: $path has no \[\[corner\]\]"
     }
     set temperatures {}
     foreach {figure count worst heading unit} $figures {
-        foreach entry [dict get $limits spec] {
+        foreach entry [dict values $specs] {
             if {[dict exists $entry figure] && [dict get $entry figure] eq "noise.$figure"} {
                 if {![dict exists $entry at temp]} {
                     error "noise_table: the row of noise.$figure in $path gives no temperatures"
@@ -73,11 +60,6 @@ print(json.dumps({"spec": limits.get("spec", []), "corner": limits.get("corner",
         }
     }
     return [list $corners $temperatures]
-}
-
-# plain decimals only: string is double would also take nan, inf and 0x10
-proc noise::is-number {text} {
-    regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text
 }
 
 # run folders under the runs folder by {corner temperature}, the temperature as a number
@@ -111,7 +93,7 @@ proc noise::read-run {log} {
     foreach line $lines {
         if {![regexp {^(\w+) = (.*)$} [string trimright $line] -> name value]} continue
         if {![dict exists $values $name]} continue
-        if {![is-number $value]} {
+        if {![worst::is-number $value]} {
             error "noise_table: $log: $name = $value is not a number"
         }
         dict lappend values $name $value
