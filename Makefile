@@ -3,7 +3,7 @@ CONFIG = signoff/sg13g2_csl.toml
 LOGS = build/logs
 JOBS ?= $(shell nproc)
 
-.PHONY: all cells cell extract fits fresh-fits characterise fresh-liberty liberty drives levels noise study views test tests suite signoff run-signoff clean
+.PHONY: all cells cell extract fits fresh-fits characterise fresh-liberty liberty drives levels noise study views test tests suite signoff run-signoff coverage coverage-bias clean
 
 all: cells
 
@@ -101,8 +101,10 @@ views: cells
 
 tests: extract suite
 
+# every tcltest file but the corner-coverage test, which reads the runs of a signoff run
 suite:
-	@start=$$(date +%s); status=0; tclsh tests/all.tcl || status=$$?; echo "make: tests took $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); status=0; tclsh tests/all.tcl -notfile corner_coverage.test || status=$$?; \
+	    echo "make: tests took $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: cells fresh-fits run-signoff
 
@@ -117,6 +119,19 @@ test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory fresh-liberty || exit 1; \
 	    echo "make: characterisation took $$(( $$(date +%s) - start )) s on $(JOBS) workers"
 	@$(MAKE) --no-print-directory run-signoff
+
+# the corner-coverage test on the runs of the last signoff run
+coverage:
+	@tclsh tests/all.tcl -file corner_coverage.test
+
+# The bias bench alone at every corner and temperature into build/coverage, then the
+# corner-coverage test on those runs; the planted fault bench_125c runs this in its copy.
+# signoff/sg13g2_csl_coverage.toml has no bench for the other rows, so that run fails them.
+coverage-bias:
+	@mkdir -p $(LOGS)
+	@signoff run signoff/sg13g2_csl_coverage.toml --only spec --out build/coverage -j 1 > $(LOGS)/coverage-bias.log 2>&1; \
+	    status=$$?; [ $$status -le 1 ] || { tail -20 $(LOGS)/coverage-bias.log; exit 1; }
+	@COVERAGE_RUNS=build/coverage/spec COVERAGE_CONFIG=signoff/sg13g2_csl_coverage.toml tclsh tests/all.tcl -file corner_coverage.test
 
 clean:
 	rm -rf build

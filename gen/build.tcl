@@ -8,17 +8,6 @@ proc fail {message} {
     exit 1
 }
 
-proc parse_current {text} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-    if {[regexp {^([0-9.eE+-]+)([fpnum]?)A?$} $text -> number unit] && [string is double -strict $number]} {
-        if {$unit ne ""} {
-            set number [expr {$number * [dict get $scale $unit]}]
-        }
-        return $number
-    }
-    fail "I = $text is not a current (for example 15u)"
-}
-
 # listed cells, or one new cell from the command line
 proc jobs {args cells sizing} {
     set jobs {}
@@ -34,7 +23,13 @@ proc jobs {args cells sizing} {
         switch $kind {
             inv - nand2 - nand3 - nor2 {set needed {--name --current --gv --voh}}
             cap {set needed {--name --sites --fingers}}
-            default {fail "--kind $kind is unknown, the kinds built from the command line are: inv, nand2, nand3, nor2, cap"}
+            default {
+                # make cell gives --current and --gv and cannot build a hold capacitor
+                if {[dict exists $options --current] || [dict exists $options --gv]} {
+                    fail "--kind $kind is unknown, the gate kinds are: inv, nand2, nand3, nor2"
+                }
+                fail "--kind $kind is unknown, the kinds are: inv, nand2, nand3, nor2 (with --current and --gv) and cap (with --sites and --fingers)"
+            }
         }
         foreach key $needed {
             if {![dict exists $options $key] || [dict get $options $key] eq ""} {
@@ -48,7 +43,7 @@ proc jobs {args cells sizing} {
         if {$kind eq "cap"} {
             return [list $name cap [dict create sites [dict get $options --sites] fingers [dict get $options --fingers]]]
         }
-        return [list $name $kind [dict create current [parse_current [dict get $options --current]] \
+        return [list $name $kind [dict create current [dict get $options --current] \
             gv [dict get $options --gv] voh [dict get $options --voh]]]
     }
     if {[llength $args] == 0} {

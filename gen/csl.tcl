@@ -18,9 +18,27 @@ proc csl::network {kind} {
     error "csl: unknown gate kind $kind, the kinds are inv, nand2, nand3 and nor2"
 }
 
+# a current as given (10u, 15uA, 1e-5) in A, or "" when the text is not a current
+proc csl::amps {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp {^([0-9.eE+-]+)([fpnum]?)A?$} $text -> number unit] || ![string is double -strict $number]} {
+        return ""
+    }
+    if {$unit ne ""} {
+        set number [expr {$number * [dict get $scale $unit]}]
+    }
+    return $number
+}
+
+# a refusal that the range of currents at this Gv and VOH makes clearer
+proc csl::refuse-current {message} {
+    return -code error -errorcode {CSL CURRENT} $message
+}
+
 # finger counts and widths of a gate, sized through Table I from I, Gv and the target VOH;
-# each device of a series stack is widened by the stack's depth and its measured factor
-proc csl::plan {name kind current gv voh sizing} {
+# each device of a series stack is widened by the stack's depth and its measured factor.
+# I is the text given, so that a refusal echoes it.
+proc csl::plan {name kind given gv voh sizing} {
     set channel [channel]
     set unit [dict get $sizing unit_source]
     set diode [dict get $sizing diode]
@@ -32,21 +50,26 @@ proc csl::plan {name kind current gv voh sizing} {
     if {![string is double -strict $gv] || $gv < 1} {
         error "$who: GV = $gv is out of range, Gv must be a number of at least 1"
     }
-    if {![string is double -strict $current] || $current <= 0} {
-        error "$who: I = $current is out of range, I must be a positive current"
-    }
-    set units [expr {$current / $unit_current}]
-    if {abs($units - round($units)) > 1e-6 || round($units) < 1} {
-        error "$who: I = [microamps $current] is out of range, I must be a whole number of unit sources of [microamps $unit_current]"
-    }
-    set units [expr {int(round($units))}]
-
-    # the diode's W from the target VOH at the design corner
     set vt [dict get $fit vt]
     set where "Vt ([format %.3f $vt] V at [dict get $sizing design corner], [dict get $sizing design temp] C)"
     if {![string is double -strict $voh] || $voh <= $vt} {
         error "$who: VOH = $voh is out of range, VOH must be a voltage above $where"
     }
+
+    set current [amps $given]
+    if {$current eq ""} {
+        refuse-current "$who: I = $given is not a current (for example 15u)"
+    }
+    if {$current <= 0} {
+        refuse-current "$who: I = $given is out of range, I must be a positive current"
+    }
+    set units [expr {$current / $unit_current}]
+    if {abs($units - round($units)) > 1e-6 || round($units) < 1} {
+        refuse-current "$who: I = $given is out of range, I must be a whole number of unit sources of [microamps $unit_current]"
+    }
+    set units [expr {int(round($units))}]
+
+    # the diode's W from the target VOH at the design corner
     if {abs([dict get $fit l] * 1e6 - [dict get $diode l]) > 1e-6} {
         error "$who: the fit is for L = [dict get $fit l] m, the diode is drawn at L = [dict get $diode l] um"
     }
@@ -64,7 +87,11 @@ proc csl::plan {name kind current gv voh sizing} {
     lassign [fingers [expr {$ratio_d * [dict get $diode l]}] $nmax] nf_d w_d
     if {$w_d < $least - 1e-9} {
         set highest [expr {$vt + sqrt(2 * [dict get $fit n] * $current * [dict get $diode l] / ([dict get $fit kp] * $least))}]
-        error "$who: VOH = $voh is out of range, at I = [microamps $current] the diode would be $w_d um wide, under the [format %.2f $least] um of a contacted finger; VOH must lie between $where and [format %.3f $highest] V"
+        set named "VOH = $voh V"
+        if {abs($voh - [dict get $sizing voh]) < 1e-9} {
+            append named ", the library's VOH,"
+        }
+        refuse-current "$who: I = $given and $named are out of range together, the diode would be $w_d um wide, under the [format %.2f $least] um of a contacted finger; at I = [microamps $current], VOH must lie between $where and [format %.3f $highest] V"
     }
     set width_d [expr {$nf_d * $w_d}]
     set width_ml [expr {$gv * $width_d * [dict get $logic l] / [dict get $diode l]}]
@@ -90,6 +117,31 @@ proc csl::plan {name kind current gv voh sizing} {
     return [dict create units $units nf_d $nf_d w_d $w_d logic_devices $logic_devices sites $sites]
 }
 
+# the currents that a gate of this Gv and VOH can be drawn at, as a phrase; the diode of
+# a small current is too narrow, and a large current needs too many sites
+proc csl::currents {name kind gv voh sizing} {
+    set unit_current [dict get $sizing unit_source current]
+    set limit [spec::get max_sites]
+    set smallest 0
+    set largest 0
+    for {set count 1} {$count <= 1000} {incr count} {
+        if {[catch {plan $name $kind [expr {$count * $unit_current}] $gv $voh $sizing} plan]} continue
+        if {[dict get $plan sites] > $limit} break
+        if {$smallest == 0} {
+            set smallest $count
+        }
+        set largest $count
+    }
+    if {$largest == 0} {
+        return "no current fits at Gv = $gv and VOH = $voh V"
+    }
+    set range [microamps [expr {$smallest * $unit_current}]]
+    if {$largest > $smallest} {
+        append range " to [microamps [expr {$largest * $unit_current}]]"
+    }
+    return "at Gv = $gv and VOH = $voh V, I must be $range"
+}
+
 # CSL gate: source MP on VBP, diode MD and the logic network on the output. The inner nodes
 # of a series stack run on Metal2 over the NMOS row, N1 low and N2 high, because the drains
 # that rise to the output strap leave Metal1 no way along the row.
@@ -100,30 +152,20 @@ proc csl::logic {name kind current gv voh sizing} {
     set logic [dict get $sizing logic]
     set who "csl::$kind $name"
 
-    set plan [plan $name $kind $current $gv $voh $sizing]
-    dict with plan {}
     set limit [spec::get max_sites]
+    if {[catch {plan $name $kind $current $gv $voh $sizing} plan options]} {
+        if {[dict get $options -errorcode] eq {CSL CURRENT}} {
+            append plan "; [currents $name $kind $gv $voh $sizing]"
+        }
+        error $plan
+    }
+    dict with plan {}
     if {$sites > $limit} {
-        # smaller currents whose diode is too narrow are out of range too
-        set unit_current [dict get $unit current]
-        set smallest 0
-        set largest 0
-        for {set count 1} {$count < $units} {incr count} {
-            if {[catch {plan $name $kind [expr {$count * $unit_current}] $gv $voh $sizing} smaller]} continue
-            if {[dict get $smaller sites] > $limit} break
-            if {$smallest == 0} {
-                set smallest $count
-            }
-            set largest $count
+        set range [currents $name $kind $gv $voh $sizing]
+        if {[string match "no current*" $range]} {
+            error "$who: GV = $gv and VOH = $voh are out of range together, at I = $current they need $sites sites, past the limit of $limit sites"
         }
-        if {$largest == 0} {
-            error "$who: GV = $gv and VOH = $voh are out of range together, at I = [microamps $current] they need $sites sites, past the limit of $limit sites"
-        }
-        set range [microamps [expr {$smallest * $unit_current}]]
-        if {$largest > $smallest} {
-            append range " to [microamps [expr {$largest * $unit_current}]]"
-        }
-        error "$who: I = [microamps $current] is out of range, it needs $sites sites, past the limit of $limit; at Gv = $gv and VOH = $voh V, I must be $range"
+        error "$who: I = $current is out of range, it needs $sites sites, past the limit of $limit; $range"
     }
     set edge [r edge]
 

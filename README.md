@@ -9,7 +9,7 @@ Every cell is drawn by Tcl procedures in Magic from the kit's device generators,
 | command | what it does |
 |---|---|
 | `make` | builds every cell of cells/cells.tcl into build/: GDS, CDL, LEF and Verilog |
-| `make test` | builds and extracts the cells, runs the tcltest suite (tests/all.tcl), fits sg13_lv_nmos afresh, checks the drive range, characterises every cell at tt and ss and runs `signoff run signoff/sg13g2_csl.toml` |
+| `make test` | builds and extracts the cells, runs the tcltest suite (tests/all.tcl), fits sg13_lv_nmos afresh, checks the drive range, characterises every cell at tt and ss, runs `signoff run signoff/sg13g2_csl.toml` and then the corner-coverage test on that run |
 
 Other targets:
 
@@ -26,8 +26,10 @@ Other targets:
 | `make levels RUN="..."` | writes doc/levels.md, the worst level and margin of each cell, from the runs of the last sign-off |
 | `make noise RUN="..."` | writes doc/noise.md, each cell's supply current spike, delay and highest toggle rate beside the kit's, and draws doc/noise.png, from the same runs |
 | `make study` | runs the group supply study of doc/group_study.md into build/study |
+| `make coverage` | runs tests/corner_coverage.test, which fails when a row of the last sign-off run lacks a value at a corner, temperature, cell or input, or when ngspice ran at a temperature other than its run folder's |
+| `make coverage-bias` | runs the bias bench alone at every corner and temperature (signoff/sg13g2_csl_coverage.toml) into build/coverage and the corner-coverage test on it, as the planted fault bench_125c does |
 
-A gate is sized from its current I, the ratio Gv = beta_L / beta_D and a target VOH at tt, 27 C, through Table I of "Digital circuit techniques for mixed analog/digital circuits applications" (size/table1.tcl) with the fit of sg13_lv_nmos in size/fits/. In a NAND, each device of the series stack is widened by the stack's depth and by a factor that size/stack.tcl measures in ngspice, so that the stack has the beta that Gv asks for. The generator refuses a parameter out of range with a message that names it and its range.
+A gate is sized from its current I, the ratio Gv = beta_L / beta_D and a target VOH at tt, 27 C, through Table I of "Digital circuit techniques for mixed analog/digital circuits applications" (size/table1.tcl) with the fit of sg13_lv_nmos in size/fits/. In a NAND, each device of the series stack is widened by the stack's depth and by a factor that size/stack.tcl measures in ngspice, so that the stack has the beta that Gv asks for. The generator refuses a parameter out of range with a message that names it and its range, and a refused current with the range of currents that the given Gv and VOH allow (VOH is 0.60 V unless given).
 
 ## Cells
 
