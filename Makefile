@@ -119,6 +119,7 @@ test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory fresh-liberty || exit 1; \
 	    echo "make: characterisation took $$(( $$(date +%s) - start )) s on $(JOBS) workers"
 	@$(MAKE) --no-print-directory run-signoff
+	@$(MAKE) --no-print-directory coverage
 
 # the corner-coverage test on the runs of the last signoff run
 coverage:
