@@ -58,11 +58,11 @@ liberty: fresh-liberty
 	cp build/lib/*.lib lib/
 	$(MAKE) --no-print-directory views
 
-# the generator's largest inverter, a 4 I0 inverter and the largest NAND3 (10 uA; 15 uA needs
-# 84 sites) at the library's Gv and VOH, and the narrowest fingers that it accepts (diode and
-# stack fingers of 0.30 um to 0.51 um at the highest VOH), through drc, lvs and lef;
+# the generator's largest inverter, a 4 I0 inverter and the largest NAND3 (20 uA; 25 uA needs
+# 72 sites) at the library's Gv and VOH, and the narrowest fingers that it accepts (a diode
+# finger of 0.30 um and stack fingers of 0.36 um at the highest VOH), through drc, lvs and lef;
 # each point is NAME:KIND:I:GV:VOH
-DRIVES = csl_inv_i40:inv:40u:5.9:0.60 csl_inv_i90:inv:90u:5.9:0.60 csl_nand3_i10:nand3:10u:5.9:0.60 \
+DRIVES = csl_inv_i40:inv:40u:5.9:0.60 csl_inv_i105:inv:105u:5.9:0.60 csl_nand3_i20:nand3:20u:4.0:0.60 \
 	csl_nand3_narrow:nand3:10u:1:0.622
 drives:
 	@mkdir -p $(LOGS)
@@ -89,10 +89,18 @@ noise:
 	tclsh tools/noise_table.tcl --run "$${RUN:-the last signoff run}"
 	python3 tools/plot_noise.py
 
-# benches/group.sp on the schematic variants of doc/group_study.md
-STUDY = today cap4x cap8x biascap diode16 driver driver_cap8x cascode cascode_well today_gates biascap_gates
-study:
-	python3 study/group/run.py --out build/study $(foreach variant,$(STUDY),study/group/$(variant).sp)
+# benches/group.sp on the schematic variants of doc/group_study.md, and on the library's cells
+# as extracted (build/study/extracted.sp, written here from make extract), each against the
+# extracted sg13g2_inv_1
+STUDY = today cap4x cap8x biascap diode16 driver driver_cap8x cascode cascode_well today_gates biascap_gates \
+	cascode_split cascode_long own resized
+study: extract
+	@mkdir -p build/study
+	@{ echo "* the library's cells as extracted by make extract"; \
+	    for cell in csl_bias csl_inv_1 csl_biascap csl_nand2_1 csl_nand3_1 csl_nor2_1; do \
+	        sed 's/^\.ends .*/.ends/' build/extracted/$$cell.spice; done; } > build/study/extracted.sp
+	python3 study/group/run.py --out build/study --kit build/extracted/sg13g2_inv_1.spice \
+	    build/study/extracted.sp $(foreach variant,$(STUDY),study/group/$(variant).sp)
 
 # copy the rebuilt views over the committed ones
 views: cells

@@ -1,4 +1,4 @@
-* group switching: 16 csl_inv_1 driven by CSL gates, 16 driven by kit cells and 16 mixed CSL gates, each group on one csl_bias with its hold capacitors, against 16 sg13g2_inv_1
+* group switching: 16 csl_inv_1 driven by CSL gates, 16 driven by kit cells and 16 mixed CSL gates, each group on one csl_bias with its hold capacitors, against 16 sg13g2_inv_1; and 16 csl_inv_1 held in each state under a 10 mV step of their VDD
 
 * VBP recovers with a time constant of 35 ns to 48 ns on its hold capacitors. Each state is
 * held for 300 ns and its last 10 ns give the settled values; the charge window of 250 ns
@@ -9,20 +9,34 @@
 .csparam fall={fall}
 .csparam window={window}
 
+* the held groups' VDD steps up by 10 mV at 100 ns and back at 400 ns, each after more
+* than five time constants of VBP
+.param up=100n down=400n
+.csparam up={up}
+.csparam down={down}
+
 * Gear is used because the supply currents ring under the trapezoidal rule. The tight
 * tolerances resolve the edges while the 1 ns step carries the holds.
 .option method=gear reltol=1e-5 trtol=1
 
-* supplies of the four groups under test, of their biases, and of drivers and loads; the
-* bias of the CSL-driven group has a supply of its own, so that its current can be added to
-* the group's as on a shared rail
+* supplies of the groups under test, of their biases, and of drivers and loads; the bias
+* and hold capacitors of each switching group have a supply of their own, so that their
+* current can be added to the gates' as on the rail that they share in a row
 vgroup vgroup 0 {vdd}
 vgroupb vgroupb 0 {vdd}
 vgroupk vgroupk 0 {vdd}
+vgroupkb vgroupkb 0 {vdd}
 vgroupg vgroupg 0 {vdd}
+vgroupgb vgroupgb 0 {vdd}
 vcmos vcmos 0 {vdd}
 vddb vddb 0 {vdd}
 vddl vddl 0 {vdd}
+
+* one shared rail for each held group, gates, bias and hold capacitors together
+vheld0 vheldb0 0 {vdd}
+vstep0 vheld0 vheldb0 pwl(0 0 {up} 0 {up+100p} 10m {down} 10m {down+100p} 0)
+vheld1 vheldb1 0 {vdd}
+vstep1 vheld1 vheldb1 pwl(0 0 {up} 0 {up+100p} 10m {down} 10m {down+100p} 0)
 
 * one csl_bias and its three hold capacitors for each CSL group
 iref vddb vbn 10u
@@ -31,15 +45,25 @@ xcap1 vbp vgroupb 0 csl_biascap
 xcap2 vbp vgroupb 0 csl_biascap
 xcap3 vbp vgroupb 0 csl_biascap
 irefk vddb vbnk 10u
-xbiask vbnk vbpk vddb 0 csl_bias
-xcapk1 vbpk vddb 0 csl_biascap
-xcapk2 vbpk vddb 0 csl_biascap
-xcapk3 vbpk vddb 0 csl_biascap
+xbiask vbnk vbpk vgroupkb 0 csl_bias
+xcapk1 vbpk vgroupkb 0 csl_biascap
+xcapk2 vbpk vgroupkb 0 csl_biascap
+xcapk3 vbpk vgroupkb 0 csl_biascap
 irefg vddb vbng 10u
-xbiasg vbng vbpg vddb 0 csl_bias
-xcapg1 vbpg vddb 0 csl_biascap
-xcapg2 vbpg vddb 0 csl_biascap
-xcapg3 vbpg vddb 0 csl_biascap
+xbiasg vbng vbpg vgroupgb 0 csl_bias
+xcapg1 vbpg vgroupgb 0 csl_biascap
+xcapg2 vbpg vgroupgb 0 csl_biascap
+xcapg3 vbpg vgroupgb 0 csl_biascap
+iref0 vddb vbn0 10u
+xbias0 vbn0 vbph0 vheld0 0 csl_bias
+xcap01 vbph0 vheld0 0 csl_biascap
+xcap02 vbph0 vheld0 0 csl_biascap
+xcap03 vbph0 vheld0 0 csl_biascap
+iref1 vddb vbn1 10u
+xbias1 vbn1 vbph1 vheld1 0 csl_bias
+xcap11 vbph1 vheld1 0 csl_biascap
+xcap12 vbph1 vheld1 0 csl_biascap
+xcap13 vbph1 vheld1 0 csl_biascap
 
 * bias of the drivers, the loads and the level chain
 irefl vddl vbnl 10u
@@ -78,6 +102,11 @@ xgate a y vbp vgroup 0 csl_inv_1
 xload y z vbpl vddl 0 csl_inv_1
 cload y 0 2f
 .ends
+.subckt held_unit a vbp vgroup vbpl vddl
+xgate a y vbp vgroup 0 csl_inv_1
+xload y z vbpl vddl 0 csl_inv_1
+cload y 0 2f
+.ends
 .subckt cmos_unit cin vcmos vddl
 xdrive a cin vddl 0 sg13g2_inv_1
 xgate y a vcmos 0 sg13g2_inv_1
@@ -86,19 +115,20 @@ cload y 0 2f
 .ends
 
 * mixed gates at the input pattern that moves the supply of 16 like gates most: a NAND
-* switches on A, with its other inputs held high by like gates, and a NOR switches on both
-* inputs from one driver
+* switches on the input at the foot of its stack (B of csl_nand2_1, C of csl_nand3_1), with
+* its other inputs held high by like gates, because its inner nodes then fall with Y and delay
+* it; a NOR switches on both inputs from one driver
 .subckt nand2_unit in enable vbp vgroup vbpl vddl
-xdrive in a vbpl vddl 0 csl_inv_1
-xholdb enable b vbpl vddl 0 csl_inv_1
+xdrive in b vbpl vddl 0 csl_inv_1
+xholda enable a vbpl vddl 0 csl_inv_1
 xgate a b y vbp vgroup 0 csl_nand2_1
 xload y z vbpl vddl 0 csl_inv_1
 cload y 0 2f
 .ends
 .subckt nand3_unit in enable vbp vgroup vbpl vddl
-xdrive in a vbpl vddl 0 csl_inv_1
+xdrive in c vbpl vddl 0 csl_inv_1
+xholda enable a vbpl vddl 0 csl_inv_1
 xholdb enable b vbpl vddl 0 csl_inv_1
-xholdc enable c vbpl vddl 0 csl_inv_1
 xgate a b c y vbp vgroup 0 csl_nand3_1
 xload y z vbpl vddl 0 csl_inv_1
 cload y 0 2f
@@ -178,6 +208,41 @@ xgates14 ing vbpg vgroupg vbpgl vddl nor2_unit
 xgates15 ing vbpg vgroupg vbpgl vddl nor2_unit
 xgates16 ing vbpg vgroupg vbpgl vddl nor2_unit
 
+* the held groups, inputs low and inputs high
+xheld0_1 low vbph0 vheld0 vbpl vddl held_unit
+xheld0_2 low vbph0 vheld0 vbpl vddl held_unit
+xheld0_3 low vbph0 vheld0 vbpl vddl held_unit
+xheld0_4 low vbph0 vheld0 vbpl vddl held_unit
+xheld0_5 low vbph0 vheld0 vbpl vddl held_unit
+xheld0_6 low vbph0 vheld0 vbpl vddl held_unit
+xheld0_7 low vbph0 vheld0 vbpl vddl held_unit
+xheld0_8 low vbph0 vheld0 vbpl vddl held_unit
+xheld0_9 low vbph0 vheld0 vbpl vddl held_unit
+xheld0_10 low vbph0 vheld0 vbpl vddl held_unit
+xheld0_11 low vbph0 vheld0 vbpl vddl held_unit
+xheld0_12 low vbph0 vheld0 vbpl vddl held_unit
+xheld0_13 low vbph0 vheld0 vbpl vddl held_unit
+xheld0_14 low vbph0 vheld0 vbpl vddl held_unit
+xheld0_15 low vbph0 vheld0 vbpl vddl held_unit
+xheld0_16 low vbph0 vheld0 vbpl vddl held_unit
+
+xheld1_1 high vbph1 vheld1 vbpl vddl held_unit
+xheld1_2 high vbph1 vheld1 vbpl vddl held_unit
+xheld1_3 high vbph1 vheld1 vbpl vddl held_unit
+xheld1_4 high vbph1 vheld1 vbpl vddl held_unit
+xheld1_5 high vbph1 vheld1 vbpl vddl held_unit
+xheld1_6 high vbph1 vheld1 vbpl vddl held_unit
+xheld1_7 high vbph1 vheld1 vbpl vddl held_unit
+xheld1_8 high vbph1 vheld1 vbpl vddl held_unit
+xheld1_9 high vbph1 vheld1 vbpl vddl held_unit
+xheld1_10 high vbph1 vheld1 vbpl vddl held_unit
+xheld1_11 high vbph1 vheld1 vbpl vddl held_unit
+xheld1_12 high vbph1 vheld1 vbpl vddl held_unit
+xheld1_13 high vbph1 vheld1 vbpl vddl held_unit
+xheld1_14 high vbph1 vheld1 vbpl vddl held_unit
+xheld1_15 high vbph1 vheld1 vbpl vddl held_unit
+xheld1_16 high vbph1 vheld1 vbpl vddl held_unit
+
 .control
 let stop = fall + hold
 tran 1n $&stop
@@ -190,15 +255,15 @@ foreach edge rise fall
   let peak_to = start + 10n
 
   * each CSL group: VBP kick, the 1 ns window averages of its supply and its peak over the
-  * first 10 ns; group 0 is driven by CSL gates, group 1 by kit cells, group 2 is group 0
-  * with its bias and hold capacitors on the same rail, and group 3 is the mixed group
-  foreach group 0 1 2 3
+  * first 10 ns. Groups 0, 1 and 3 are driven by CSL gates, by kit cells and mixed, on the
+  * gates' own supply; groups 2, 4 and 5 are the same groups on the rail that the gates share
+  * with their bias and its hold capacitors.
+  foreach group 0 1 2 3 4 5
+    let bias = v(vbp)
+    let supply = i(vgroup)
     if $group eq 1
       let bias = v(vbpk)
       let supply = i(vgroupk)
-    else
-      let bias = v(vbp)
-      let supply = i(vgroup)
     end
     if $group eq 2
       let supply = i(vgroup) + i(vgroupb)
@@ -206,6 +271,14 @@ foreach edge rise fall
     if $group eq 3
       let bias = v(vbpg)
       let supply = i(vgroupg)
+    end
+    if $group eq 4
+      let bias = v(vbpk)
+      let supply = i(vgroupk) + i(vgroupkb)
+    end
+    if $group eq 5
+      let bias = v(vbpg)
+      let supply = i(vgroupg) + i(vgroupgb)
     end
 
     meas tran vbp_area integ bias from=$&settle_from to=$&settle_to
@@ -257,6 +330,12 @@ foreach edge rise fall
       echo "vbp_kick_gates_mv = $&kick"
       echo "supply_dev_gates_pct = $&worst"
     end
+    if $group eq 4
+      echo "supply_dev_rail_kit_pct = $&worst"
+    end
+    if $group eq 5
+      echo "supply_dev_rail_gates_pct = $&worst"
+    end
   end
 
   * peak deviation of the kit group's supply, over each CSL peak
@@ -278,6 +357,36 @@ foreach edge rise fall
   let cmos_excess = cmos_charge - cmos_settled * window
   let ratio = cmos_excess / csl_excess
   echo "charge_ratio = $&ratio"
+end
+
+* each held group, inputs low and then high: the largest change of its shared supply in the
+* 1 ns windows from 1 ns to 10 ns after each step of its VDD, up and then down, from the
+* settled value over the 10 ns before the step
+foreach state 0 1
+  if $state eq 0
+    let supply = i(vstep0)
+  else
+    let supply = i(vstep1)
+  end
+  foreach step up down
+    let start = $step
+    let settle_from = start - 10n
+    meas tran settled_charge integ supply from=$&settle_from to=$&start
+    let settled = settled_charge / 10n
+    let worst = 0
+    let count = 1
+    while count le 9
+      let window_from = start + count * 1n
+      let window_to = window_from + 1n
+      meas tran window_charge integ supply from=$&window_from to=$&window_to
+      let deviation = (window_charge / 1n / settled - 1) * 100
+      if abs(deviation) gt abs(worst)
+        let worst = deviation
+      end
+      let count = count + 1
+    end
+    echo "vdd_step_pct = $&worst"
+  end
 end
 .endc
 .end

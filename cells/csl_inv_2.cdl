@@ -2,8 +2,8 @@
 .SUBCKT csl_inv_2 A Y VBP VDD VSS
 *.PININFO A:I Y:O VBP:I VDD:B VSS:B
 * current source, four unit fingers of the csl_bias diode
-MP Y VBP VDD VDD sg13_lv_pmos m=1 w=4.8u l=1u ng=4
+MP Y VBP VDD VDD sg13_lv_pmos m=1 w=4.2u l=1u ng=4
 * load diode and logic device
 MD Y Y VSS VSS sg13_lv_nmos m=1 w=680n l=500n ng=2
-ML Y A VSS VSS sg13_lv_nmos m=1 w=4.02u l=500n ng=6
+ML Y A VSS VSS sg13_lv_nmos m=1 w=3.2u l=400n ng=5
 .ENDS

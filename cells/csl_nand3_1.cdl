@@ -1,12 +1,12 @@
-* csl_nand3_1: CSL NAND3, I0 = 10 uA, Gv = 5.9 for the stack, VOH 0.60 V at tt, 27 C
+* csl_nand3_1: CSL NAND3, I0 = 10 uA, Gv = 4.0 for the stack, VOH 0.60 V at tt, 27 C
 .SUBCKT csl_nand3_1 A B C Y VBP VDD VSS
 *.PININFO A:I B:I C:I Y:O VBP:I VDD:B VSS:B
 * current source, two unit fingers of the csl_bias diode
-MP Y VBP VDD VDD sg13_lv_pmos m=1 w=2.4u l=1u ng=2
+MP Y VBP VDD VDD sg13_lv_pmos m=1 w=2.1u l=1u ng=2
 * load diode
 MD Y Y VSS VSS sg13_lv_nmos m=1 w=340n l=500n ng=1
-* series stack, each device three times the inverter's ML
-MLA Y A N1 VSS sg13_lv_nmos m=1 w=6.03u l=500n ng=9
-MLB N1 B N2 VSS sg13_lv_nmos m=1 w=6.03u l=500n ng=9
-MLC N2 C VSS VSS sg13_lv_nmos m=1 w=6.03u l=500n ng=9
+* series stack, each device three times the ML of an inverter at this Gv
+MLA Y A N1 VSS sg13_lv_nmos m=1 w=3.25u l=400n ng=5
+MLB N1 B N2 VSS sg13_lv_nmos m=1 w=3.25u l=400n ng=5
+MLC N2 C VSS VSS sg13_lv_nmos m=1 w=3.25u l=400n ng=5
 .ENDS

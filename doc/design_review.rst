@@ -324,3 +324,103 @@ the last column names what this project ran.
        simulated, so the rule asks for three.
      - doc/datasheet.md, Group supply.
 
+
+Shared rail
+-----------
+
+S1 to S5 are the findings of the review of the plan's shared-rail amendment, which named a PMOS
+cascode with its VBC hold to VSS as the lead fix. The study of doc/group_study.md compared two
+cascodes and a resizing of the gates on the shared rail with the VDD step, and the library draws
+the resizing: a unit finger of 1.05 um, logic devices 0.4 um long and NAND stacks at Gv 4.5 and
+4.0, with csl_bias and its three csl_biascap unchanged and no pin added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The rows kept the old figure names, so a bench that summed only the gates' current still
+       passed them.
+     - major
+     - The shared-rail rows read their own figures, and the bench prints them for the
+       CSL-driven, kit-driven and mixed groups with the bias and hold current in each sum.
+     - benches/group.sp; tests/group.test checks each new figure against stand-ins with
+       hand-worked values, and ``group-supply-rail-gates-only`` shows that a sum without the bias
+       and hold current misses them.
+   * - S2
+     - A VBC that follows VSS moves the current by 1.0% to 1.2% for 10 mV of VDD.
+     - major
+     - The bench steps the shared VDD of two held groups; the chosen circuit has no VBC. The
+       cascode with VBC held 93% to VSS missed the step at seven of eight points (1.65%).
+     - row group_vdd_step, benches/group.sp (vdd_step_pct); tests/group.test with stand-ins;
+       doc/group_study.md.
+   * - S3
+     - With VBC held to VDD the cascode does not raise the shared-rail spike ratio.
+     - major
+     - No cascode was chosen. The resizing moves the charge at Y earlier and lowers it.
+     - row group_spike_ratio (signoff run); doc/group_study.md.
+   * - S4
+     - A MOS hold on a VSS-referenced VBC works in depletion.
+     - major
+     - study/group/run.py reports each hold's small-signal capacitance at ss, -40 C, and the
+       cascode variants' areas count their depletion holds (2.86 pF and 3.55 pF measured).
+     - tests/study.test ``study-hold-second-run`` checks the reported capacitance against a
+       second run with 3 pF more.
+   * - S5
+     - A cascode well tied to its source breaks the template.
+     - major
+     - Every variant of the study keeps its wells on VDD.
+     - study/group/cascode_split.sp, cascode_long.sp.
+
+One reviewer, given the requirements and the chosen sizing, worked the cases T1 to T5 with
+ngspice runs on the extracted cells that are not kept. The numbers in the failing cases are the
+reviewer's; the last column names what this project ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - A NAND switched on the input at the foot of its stack, its other inputs high, falls later,
+       because its inner nodes fall with Y: the mixed group reached 5.80% at ss, -40 C and 5.33%
+       at 27 C, where switching on A gave 4.77% and 4.21%.
+     - major
+     - The bench now switches each NAND on its foot input, the worst pattern. Row
+       group_supply_gates misses at ss, -40 C and 27 C and stands in signoff/pending.
+     - benches/group.sp (signoff run); the local run of the bench on the extracted cells gave
+       5.80%, 5.33%, 4.86% and 3.99% at ss -40, 27, 125 C and tt -40 C.
+   * - T2
+     - The Liberty and Verilog views were not rebuilt with the change.
+     - major
+     - Rebuilt (make liberty) before the review's runs ended; the rebuilt check compares them.
+     - signoff run, check rebuilt; tests/char.test ``char-vbp-capacitance``.
+   * - T3
+     - Table I sizes ML from a fit of sg13_lv_nmos at 0.5 um, but ML is drawn at 0.4 um, where
+       the reviewer's sweep put Vt 16 mV higher and the current at VGS = 0.6 V 13% lower, so the
+       stated Gv is not the ratio built and NMH fell 23 mV where Table I predicts no change.
+     - minor
+     - Not fixed: a fit at the logic length and a check of it in the generator are owed. The
+       levels and margins are judged on the extracted cells, not on Table I.
+     - rows nmh and nml (signoff run); the stretch row voh_table1.
+   * - T4
+     - At ff, 1.2 V, -40 C, outside the specification's corners, NMH of csl_inv_2 is 0.0996 V.
+     - minor
+     - Not fixed: ff is not a corner of the specification. Stated in the datasheet.
+     - none; the reviewer's run only.
+   * - T5
+     - bias_accuracy holds at the nominal corners only: +6.60% at ff, -40 C, and 4 of 12 seeded
+       mismatch samples at tt, 27 C past +5%.
+     - minor
+     - Not fixed: the row judges tt and ss without mismatch. A longer source would cut the
+       mismatch.
+     - row bias_accuracy (signoff run); the reviewer's runs only for ff and mismatch.

@@ -339,7 +339,7 @@ proc csl::cap {name sites nf sizing} {
     if {$l < $least} {
         error "csl::cap $name: FINGERS = $nf and SITES = $sites are out of range together, the fingers would be [format %.2f $l] um long, under $least um"
     }
-    set w_p [dict get $sizing unit_source w]
+    set w_p [dict get $sizing bias_cap w]
     set w_n [dict get $channel nmos_max]
 
     template::draw $sites

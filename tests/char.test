@@ -76,8 +76,8 @@ test char-levels-high-past {a high level 2.1 mV below the driving gate's fails} 
 
 test char-levels-run {a configuration whose high level is 2.5 mV off the driving gate's stops the run} -body {
     char-run --corner tt --cell csl_inv_1 --netlists $char_netlists \
-        --config [config-copy {"0\.6003 \+ 0\.5388 \* \(1\.2 - vdd\)"\], B} {"0.6028 + 0.5388 * (1.2 - vdd)"], B}]
-} -result {1 {char: the configured high level of A at tt is 0.6028 V, and the driving csl_inv_1 gives 0.6003 V: mend [library] levels}}
+        --config [config-copy {"0\.5996 \+ 0\.5317 \* \(1\.2 - vdd\)"\], B} {"0.6021 + 0.5317 * (1.2 - vdd)"], B}]
+} -result {1 {char: the configured high level of A at tt is 0.6021 V, and the driving csl_inv_1 gives 0.5996 V: mend [library] levels}}
 
 # settings
 

@@ -20,16 +20,16 @@ test generator-part-unit {a current between two whole numbers of unit sources is
 } -result {1 {build: csl::inv csl_inv_t: I = 12.5u is out of range, I must be a whole number of unit sources of 5 uA; at Gv = 5 and VOH = 0.60 V, I must be 10 uA to 105 uA} {}}
 
 test generator-past-width {one unit source past the 64-site limit is refused} -body {
-    build-cells past_width --name csl_inv_t --current 95u --gv 5.9
-} -result {1 {build: csl::inv csl_inv_t: I = 95u is out of range, it needs 65 sites, past the limit of 64; at Gv = 5.9 and VOH = 0.60 V, I must be 10 uA to 90 uA} {}}
+    build-cells past_width --name csl_inv_t --current 110u --gv 5.9
+} -result {1 {build: csl::inv csl_inv_t: I = 110u is out of range, it needs 65 sites, past the limit of 64; at Gv = 5.9 and VOH = 0.60 V, I must be 10 uA to 105 uA} {}}
 
 test generator-at-width {the largest current that fits is drawn} -body {
-    build-cells at_width --name csl_inv_t --current 90u --gv 5.9
+    build-cells at_width --name csl_inv_t --current 105u --gv 5.9
 } -result {0 {} {csl_inv_t.cdl csl_inv_t.gds csl_inv_t.lef csl_inv_t.v}}
 
 test generator-gv-past-width {a Gv too large for the row is refused by name} -body {
     lrange [build-cells gv_wide --name csl_inv_t --current 10u --gv 400] 0 1
-} -result {1 {build: csl::inv csl_inv_t: GV = 400 and VOH = 0.60 are out of range together, at I = 10u they need 377 sites, past the limit of 64 sites}}
+} -result {1 {build: csl::inv csl_inv_t: GV = 400 and VOH = 0.60 are out of range together, at I = 10u they need 270 sites, past the limit of 64 sites}}
 
 # Vt is 0.2665 V at tt, 27 C. The diode of 10 uA is 0.2950 um wide at VOH = 0.625 V, which
 # rounds to 0.29 um, and 0.3000 um at 0.622 V, the 0.30 um of a contact and its Activ
@@ -48,7 +48,7 @@ test generator-voh-at-width {the highest VOH whose diode is a contacted finger i
 
 test generator-unit-current {one unit source, whose diode is too narrow at VOH 0.60 V, is refused} -body {
     build-cells unit_current --name csl_inv_t --current 5u --gv 5.9
-} -result {1 {build: csl::inv csl_inv_t: I = 5u and VOH = 0.60 V, the library's VOH, are out of range together, the diode would be 0.17 um wide, under the 0.30 um of a contacted finger; at I = 5 uA, VOH must lie between Vt (0.267 V at tt, 27 C) and 0.518 V; at Gv = 5.9 and VOH = 0.60 V, I must be 10 uA to 90 uA} {}}
+} -result {1 {build: csl::inv csl_inv_t: I = 5u and VOH = 0.60 V, the library's VOH, are out of range together, the diode would be 0.17 um wide, under the 0.30 um of a contacted finger; at I = 5 uA, VOH must lie between Vt (0.267 V at tt, 27 C) and 0.518 V; at Gv = 5.9 and VOH = 0.60 V, I must be 10 uA to 105 uA} {}}
 
 test generator-voh-garbled {a VOH that is not a number is refused} -body {
     build-cells voh_garbled --name csl_inv_t --current 10u --gv 5.9 --voh high
@@ -76,22 +76,22 @@ test generator-cap-garbled {a width that is not a number is refused} -body {
     build-cells cap_garbled --name csl_cap_t --kind cap --sites wide --fingers 6
 } -result {1 {build: csl::cap csl_cap_t: SITES = wide is out of range, the cell must be a whole number of sites up to 64} {}}
 
-# Each device of the NAND3 stack is three times the inverter's ML, so 15 uA needs 84 sites
-# and 10 uA, 56 sites. Two NOR2 devices of the inverter's width fit up to 45 uA.
+# Each device of the NAND3 stack is three times the inverter's ML, so at Gv = 5.9 20 uA needs
+# 82 sites and 15 uA, 61 sites. Two NOR2 devices of the inverter's width fit up to 65 uA.
 test generator-nand3-past-width {a NAND3 one unit source past the largest that fits is refused} -body {
-    build-cells nand3_wide --name csl_nand3_t --kind nand3 --current 15u --gv 5.9
-} -result {1 {build: csl::nand3 csl_nand3_t: I = 15u is out of range, it needs 84 sites, past the limit of 64; at Gv = 5.9 and VOH = 0.60 V, I must be 10 uA} {}}
+    build-cells nand3_wide --name csl_nand3_t --kind nand3 --current 20u --gv 5.9
+} -result {1 {build: csl::nand3 csl_nand3_t: I = 20u is out of range, it needs 82 sites, past the limit of 64; at Gv = 5.9 and VOH = 0.60 V, I must be 10 uA to 15 uA} {}}
 
 test generator-nand3-at-width {the largest NAND3 that fits is drawn} -body {
-    build-cells nand3_top --name csl_nand3_t --kind nand3 --current 10u --gv 5.9
+    build-cells nand3_top --name csl_nand3_t --kind nand3 --current 15u --gv 5.9
 } -result {0 {} {csl_nand3_t.cdl csl_nand3_t.gds csl_nand3_t.lef csl_nand3_t.v}}
 
 test generator-nor2-past-width {a NOR2 one unit source past the largest that fits is refused} -body {
-    build-cells nor2_wide --name csl_nor2_t --kind nor2 --current 50u --gv 5.9
-} -result {1 {build: csl::nor2 csl_nor2_t: I = 50u is out of range, it needs 68 sites, past the limit of 64; at Gv = 5.9 and VOH = 0.60 V, I must be 10 uA to 45 uA} {}}
+    build-cells nor2_wide --name csl_nor2_t --kind nor2 --current 70u --gv 5.9
+} -result {1 {build: csl::nor2 csl_nor2_t: I = 70u is out of range, it needs 67 sites, past the limit of 64; at Gv = 5.9 and VOH = 0.60 V, I must be 10 uA to 65 uA} {}}
 
 test generator-nor2-at-width {the largest NOR2 that fits is drawn} -body {
-    lindex [build-cells nor2_top --name csl_nor2_t --kind nor2 --current 45u --gv 5.9] 0
+    lindex [build-cells nor2_top --name csl_nor2_t --kind nor2 --current 65u --gv 5.9] 0
 } -result 0
 
 test generator-nand2-gv-below-one {a NAND2 with Gv just below 1 is refused} -body {
@@ -100,7 +100,7 @@ test generator-nand2-gv-below-one {a NAND2 with Gv just below 1 is refused} -bod
 
 test generator-nand2-part-unit {a NAND2 current between two whole numbers of unit sources is refused} -body {
     build-cells nand2_part --name csl_nand2_t --kind nand2 --current 7.5u --gv 5.9
-} -result {1 {build: csl::nand2 csl_nand2_t: I = 7.5u is out of range, I must be a whole number of unit sources of 5 uA; at Gv = 5.9 and VOH = 0.60 V, I must be 10 uA to 20 uA} {}}
+} -result {1 {build: csl::nand2 csl_nand2_t: I = 7.5u is out of range, I must be a whole number of unit sources of 5 uA; at Gv = 5.9 and VOH = 0.60 V, I must be 10 uA to 35 uA} {}}
 
 test generator-unknown-kind {a gate kind that the generator does not draw is refused} -body {
     build-cells xor_kind --name csl_xor2_t --kind xor2 --current 10u --gv 5.9
@@ -120,18 +120,18 @@ test generator-default-voh {one unit source at the library's VOH names VOH and t
             [regexp -inline {I must be [^;]*$} $message] $written]
     }
     join $messages \n
-} -result {1 {{VOH = 0.60 V, the library's VOH,}} {{I must be 10 uA to 90 uA}} {}
-1 {{VOH = 0.60 V, the library's VOH,}} {{I must be 10 uA to 20 uA}} {}
-1 {{VOH = 0.60 V, the library's VOH,}} {{I must be 10 uA}} {}
-1 {{VOH = 0.60 V, the library's VOH,}} {{I must be 10 uA to 45 uA}} {}}
+} -result {1 {{VOH = 0.60 V, the library's VOH,}} {{I must be 10 uA to 105 uA}} {}
+1 {{VOH = 0.60 V, the library's VOH,}} {{I must be 10 uA to 35 uA}} {}
+1 {{VOH = 0.60 V, the library's VOH,}} {{I must be 10 uA to 15 uA}} {}
+1 {{VOH = 0.60 V, the library's VOH,}} {{I must be 10 uA to 65 uA}} {}}
 
 test generator-negative-current {a negative current is echoed as given, with the range} -body {
     build-cells negative --name csl_inv_t --current -10u --gv 5.9
-} -result {1 {build: csl::inv csl_inv_t: I = -10u is out of range, I must be a positive current; at Gv = 5.9 and VOH = 0.60 V, I must be 10 uA to 90 uA} {}}
+} -result {1 {build: csl::inv csl_inv_t: I = -10u is out of range, I must be a positive current; at Gv = 5.9 and VOH = 0.60 V, I must be 10 uA to 105 uA} {}}
 
 test generator-garbled-current-range {a current that is not a number names the range} -body {
     build-cells garbled_range --name csl_inv_t --current abc --gv 5.9
-} -result {1 {build: csl::inv csl_inv_t: I = abc is not a current (for example 15u); at Gv = 5.9 and VOH = 0.60 V, I must be 10 uA to 90 uA} {}}
+} -result {1 {build: csl::inv csl_inv_t: I = abc is not a current (for example 15u); at Gv = 5.9 and VOH = 0.60 V, I must be 10 uA to 105 uA} {}}
 
 test generator-stack-missing {a build without the stack factors stops and writes nothing} -setup {
     set stack_file [file join $test_root size fits stack.tcl]

@@ -49,6 +49,18 @@ test group-rail-spike {on a shared rail, the kit group's peak is 10 times the CS
     inside [dict get $rail_values spike_ratio_rail] 10 1e9
 } -result within
 
+test group-rail-kit {on a shared rail, the kit-driven group's supply stays within 5% at ss, -40 C} -body {
+    inside [dict get $rail_values supply_dev_rail_kit_pct] -5 5
+} -result within
+
+test group-rail-gates {on a shared rail, the mixed group's supply stays within 5% at ss, -40 C} -body {
+    inside [dict get $rail_values supply_dev_rail_gates_pct] -5 5
+} -result within
+
+test group-rail-vdd-step {a 10 mV step of the shared VDD moves the held groups' supply by less than 1% at ss, -40 C} -body {
+    inside [dict get $rail_values vdd_step_pct] -1 1
+} -result within
+
 test group-own-supply {the gates' own supply stays within 5% at ss, -40 C} -body {
     inside [dict get $rail_values supply_dev_pct] -5 5
 } -result within

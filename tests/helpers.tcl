@@ -139,7 +139,12 @@ proc bench-values {deck cells name} {
 # run a deck with the kit's models; gives the values printed as "name = number", as a dict of
 # every value under each name, in order
 proc kit-values {deck netlists} {
-    lassign [run-deck $deck $netlists 1] status output
+    deck-values $deck $netlists 1
+}
+
+# the same, with the kit's models only when kit is set
+proc deck-values {deck netlists {kit 0}} {
+    lassign [run-deck $deck $netlists $kit] status output
     set values {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
@@ -147,7 +152,7 @@ proc kit-values {deck netlists} {
         }
     }
     if {[failed-run $status $output] || [dict size $values] == 0} {
-        error "kit-values: $deck did not run: [lindex [split [string trim $output] \n] end]"
+        error "deck-values: $deck did not run: [lindex [split [string trim $output] \n] end]"
     }
     return $values
 }

@@ -24,7 +24,7 @@ test netlist-biascap {the generated csl_biascap matches cells/csl_biascap.cdl} -
 } -result match
 
 test netlist-width {a logic device 2% wider in the schematic is caught} -setup {
-    set wider [edited-copy $netlist_inv wider.cdl {w=2.01u} {w=2.05u}]
+    set wider [edited-copy $netlist_inv wider.cdl {w=1.59u} {w=1.62u}]
 } -body {
     compare-netlists [file join $netlist_built cdl csl_inv_1.cdl] $wider csl_inv_1
 } -cleanup {

@@ -332,23 +332,19 @@ if {[catch {extracted-run} extracted_values]} {
     set extracted_values [dict create error $extracted_values]
 }
 
-# Hand calculation of the spike of the extracted csl_inv_1 at tt, 27 C. MP has two fingers
-# on Y (drain ad = 0.228p, pd = 1.58u and source as = 0.228p, ps = 1.58u, w = 1.2u each), so
-# its junction on Y has a bottom of 0.456 um2, a gate edge of 2 x (1.2 - 2 x 0.015) = 2.34 um
-# and an STI edge of 2 x 1.58 - 2.34 = 0.82 um. sg13g2_moslv_parm.lib, with the multipliers
-# of mos_tt at 1, gives cjorbot = 0.86306 fF/um2, cjorsti = 0.031915 fF/um and cjorgat =
-# 0.027474 fF/um at trj = 21 C, built-in potentials of 0.7686, 1.7036 and 1.399 V and grading
-# exponents of 0.3618, 0.2548 and 0.6475. At 27 C the potentials scale to 0.7574, 1.7194 and
-# 1.3916 V. The run's levels, 0.0264 V and 0.6000 V, put the output's middle at 0.3132 V, a
-# reverse bias of 0.8868 V, where the bottom gives 0.2989 fF, the STI edge 0.0235 fF and the
-# gate edge 0.0469 fF: Cdb = 0.3693 fF, and with the 0.2367 fF of wiring from Y to VDD,
-# 0.6060 fF. The output's steepest slope is on its fall, 1.549 V/ns in the bench's run, so
-# the current through that capacitance peaks at 0.939 uA, against a simulated spike of
-# 1.084 uA. The rest is MP's channel: the falling output pulls VBP down by about 1 mV through
-# MP's gate-drain capacitance, and MP then draws some 0.06 uA above its settled current; on a
-# time grid of 20 ps at most the slope reads 1.607 V/ns and the two agree within 4%. 20%
-# holds the spike and fails twice or half of it, the rising edge's 0.43 uA, and a slope taken
-# from the 20% to 80% time (1.207 V/ns, 0.731 uA).
+# Hand calculation of the spike of the extracted csl_inv_1 at tt, 27 C: the output's junction
+# and wiring to VDD times its steepest slope. MP has two fingers on Y (drain ad = 0.1995p,
+# pd = 1.43u, w = 1.05u each), so its junction on Y has a bottom of 0.399 um2, a gate edge of
+# 2 x (1.05 - 2 x 0.015) = 2.04 um and an STI edge of 2 x 1.43 - 2.04 = 0.82 um.
+# sg13g2_moslv_parm.lib, with the multipliers of mos_tt at 1, gives cjorbot = 0.86306 fF/um2,
+# cjorsti = 0.031915 fF/um and cjorgat = 0.027474 fF/um at trj = 21 C, built-in potentials of
+# 0.7686, 1.7036 and 1.399 V and grading exponents of 0.3618, 0.2548 and 0.6475. At 27 C the
+# potentials scale to 0.7574, 1.7194 and 1.3916 V. At a reverse bias of 0.8868 V (VDD less the
+# middle of CSL levels of 0.0264 V and 0.6000 V) the bottom gives 0.2615 fF, the STI edge
+# 0.0235 fF and the gate edge 0.0409 fF: Cdb = 0.3259 fF, and with the 0.2100 fF of wiring
+# from Y to VDD, 0.5359 fF. The test takes the bias from the run's own levels. The rest of the
+# spike is MP's channel, drawing above its settled current while the falling output holds VBP
+# down through MP's gate-drain capacitance; 20% holds the spike and fails twice or half of it.
 test noise-inverter-hand {the spike of the extracted csl_inv_1 at tt, 27 C against the hand calculation} -body {
     set values $extracted_values
     set low [lindex [dict get $values level_low_v] 0]
@@ -370,7 +366,7 @@ test noise-inverter-hand {the spike of the extracted csl_inv_1 at tt, 27 C again
 test noise-inverter-junction {Cdb of csl_inv_1's MP at 0.8868 V of reverse bias, 27 C} -body {
     lassign [output-junction [file join $test_root build extracted csl_inv_1.spice]] fingers wiring
     list [format %.4f [expr {[drain-junction $fingers [pmos-junction] 27 0.8868] * 1e15}]] [format %.4f [expr {$wiring * 1e15}]]
-} -result {0.3693 0.2367}
+} -result {0.3259 0.2100}
 
 source [file join $test_root char liberty.tcl]
 

@@ -83,15 +83,16 @@ test stack-rise-hand {the committed threshold rise of the NAND2 stack is (n - 1)
     expr {abs($measured / $hand - 1) < 0.15 ? "within" : "hand $hand mV, measured $measured mV"}
 } -result within
 
-# second simulation: the widened stacks reach the inverter's low level, and a stack that
-# keeps the inverter's width does not
-test stack-low-level {the NAND stacks of the schematics hold the inverter's VOL within 1 mV} -setup {
+# second simulation: the widened stacks reach the low level of an inverter at their Gv, and
+# a stack that keeps the inverter's width does not
+test stack-low-level {the NAND stacks of the schematics hold the VOL of an inverter at their Gv within 1 mV} -setup {
     set netlists [lmap cell {csl_bias csl_inv_1 csl_nand2_1 csl_nand3_1} {instance-netlist $cell}]
 } -body {
     set values [kit-values [file join $test_root tests cases stack_vol.sp] $netlists]
-    lassign [lmap name {vol_inv vol_nand2 vol_nand3 vol_narrow} {dict get $values $name}] inverter nand2 nand3 narrow
-    list [expr {abs($nand2 - $inverter) < 1e-3}] [expr {abs($nand3 - $inverter) < 1e-3}] \
-        [expr {$narrow - $inverter > 10e-3}]
+    lassign [lmap name {vol_inv45 vol_inv40 vol_nand2 vol_nand3 vol_narrow} {dict get $values $name}] \
+        inverter45 inverter40 nand2 nand3 narrow
+    list [expr {abs($nand2 - $inverter45) < 1e-3}] [expr {abs($nand3 - $inverter40) < 1e-3}] \
+        [expr {$narrow - $inverter45 > 10e-3}]
 } -cleanup {
     foreach cell {csl_bias csl_inv_1 csl_nand2_1 csl_nand3_1} {
         removeFile $cell.spice

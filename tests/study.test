@@ -21,6 +21,12 @@ print(run.add_vbc(".subckt csl_unit in vbp vgroup vbpl vddl"))
 print(run.add_vbc("xkit3 cin vbpk vgroupk vbpl vddl kit_unit"))}
 } -result ".subckt csl_unit in vbp vbc vgroup vbpl vbcl vddl\nxkit3 cin vbpk vbck vgroupk vbpl vbcl vddl kit_unit"
 
+test study-vbc-held {a held unit and the bias of a held group get the twins of their numbered nets} -body {
+    study-call {
+print(run.add_vbc("xheld0_1 low vbph0 vheld0 vbpl vddl held_unit"))
+print(run.add_vbc("xbias1 vbn1 vbph1 vheld1 0 csl_bias"))}
+} -result "xheld0_1 low vbph0 vbch0 vheld0 vbpl vbcl vddl held_unit\nxbias1 vbn1 vbph1 vbch1 vheld1 0 csl_bias"
+
 test study-vbc-cap {the hold capacitor and other lines stay as they are} -body {
     study-call {
 print(run.add_vbc("xcap1 vbp vddb 0 csl_biascap"))
@@ -51,7 +57,7 @@ for path in sorted(glob.glob(study + "/*.sp")):
     text = run.deck(bench, open(path).read(), "ss", -40)
     if all(".subckt %s " % cell in text for cell in run.GATES) and "xgates16 " in text:
         print(path.split("/")[-1])}
-} -result "biascap.sp\nbiascap_gates.sp\ncap4x.sp\ncap8x.sp\ncascode.sp\ncascode_well.sp\ndiode16.sp\ndriver.sp\ndriver_cap8x.sp\ntoday.sp\ntoday_gates.sp"
+} -result "biascap.sp\nbiascap_gates.sp\ncap4x.sp\ncap8x.sp\ncascode.sp\ncascode_long.sp\ncascode_split.sp\ncascode_well.sp\ndiode16.sp\ndriver.sp\ndriver_cap8x.sp\nown.sp\nresized.sp\ntoday.sp\ntoday_gates.sp"
 
 test study-no-gate {a variant without csl_nand3_1 is refused} -body {
     study-call {run.has_vbc(open(study + "/today.sp").read().replace(".subckt csl_nand3_1", ".subckt other"))}
@@ -84,27 +90,27 @@ print(run.worst("vbp_kick_mv", [3.0, -2.0]))}
 
 test study-worst-least {the least spike ratio wins, in both orders} -body {
     study-call {
-print(run.worst("spike_ratio", [10.1, 9.9]))
-print(run.worst("spike_ratio", [9.9, 10.1]))}
+print(run.worst("spike_ratio_rail", [10.1, 9.9]))
+print(run.worst("spike_ratio_rail", [9.9, 10.1]))}
 } -result "9.9\n9.9"
 
 test study-figures {every figure is read from the run's output} -body {
     study-call {
-text = "\n".join("%s = %s" % (name, value) for name, value in zip(run.FIGURES, [4.5, -3, 2, 1, 12, 20.25]))
+text = "\n".join("%s = %s" % (name, value) for name, value in zip(run.FIGURES, [4.5, -3, 6, 12, 0.4, 2, 1, -5, 20.25]))
 print(sorted(run.figures(text, "here").items()))}
-} -result {[('bias_current_ua', [20.25]), ('spike_ratio', [12.0]), ('supply_dev_kit_pct', [-3.0]), ('supply_dev_pct', [4.5]), ('vbp_kick_kit_mv', [1.0]), ('vbp_kick_mv', [2.0])]}
+} -result {[('bias_current_ua', [20.25]), ('spike_ratio_rail', [12.0]), ('supply_dev_rail_gates_pct', [6.0]), ('supply_dev_rail_kit_pct', [-3.0]), ('supply_dev_rail_pct', [4.5]), ('vbp_kick_gates_mv', [-5.0]), ('vbp_kick_kit_mv', [1.0]), ('vbp_kick_mv', [2.0]), ('vdd_step_pct', [0.4])]}
 
-test study-figure-missing {a run that printed no spike ratio fails} -body {
+test study-figure-missing {a run that printed no VDD step fails} -body {
     study-call {
-text = "\n".join("%s = 1" % name for name in run.FIGURES if name != "spike_ratio")
+text = "\n".join("%s = 1" % name for name in run.FIGURES if name != "vdd_step_pct")
 run.figures(text, "here")}
-} -returnCodes error -match glob -result {*here: no value printed for spike_ratio*}
+} -returnCodes error -match glob -result {*here: no value printed for vdd_step_pct*}
 
 test study-figure-garbled {a figure that is not a number fails} -body {
     study-call {
-text = "\n".join("%s = 1" % name for name in run.FIGURES) + "\nsupply_dev_pct = nan%"
+text = "\n".join("%s = 1" % name for name in run.FIGURES) + "\nsupply_dev_rail_pct = nan%"
 run.figures(text, "here")}
-} -returnCodes error -match glob -result {*supply_dev_pct = nan% is not a number*}
+} -returnCodes error -match glob -result {*supply_dev_rail_pct = nan% is not a number*}
 
 test study-run-error {an ngspice error line fails the run} -body {
     study-call {
@@ -128,8 +134,79 @@ test study-bias-current {the reported bias current at tt, 27 C against the hand 
     set output [exec python3 [file join $study run.py] --out [file join [temporaryDirectory] study] \
         --jobs 1 --point tt:27 [file join $study today.sp] 2>@1]
     file delete -force [file join [temporaryDirectory] study]
-    set row [lindex [split [string trim $output] \n] end]
+    set row [lindex [lsearch -all -inline [split $output \n] "| today |*"] 0]
     within [lindex [split $row |] end-1] 20.15 0.4
 } -result within
+
+# csl_bias: 1.98 x 2.5 + 2.01 x 2.5 + 2.4 x 1 + 22.8 x 1 = 35.175 um2; csl_biascap:
+# 7.2 x 4.52 + 4.02 x 4.52 = 50.7144 um2, three of them shared by 16 units with the bias:
+# (35.175 + 3 x 50.7144) / 16 = 11.7074 um2; the PMOS of csl_inv_1 is 2.4 um x 1 um.
+test study-areas {the gate area of the bias for one unit of I0 and of the gate's PMOS, by hand} -body {
+    study-call {
+bias, source = run.areas(open(study + "/biascap.sp").read())
+print("%.4f %.4f" % (bias, source))}
+} -result {11.7074 2.4000}
+
+test study-area-no-size {a device without a length is refused} -body {
+    study-call {run.areas(open(study + "/biascap.sp").read().replace("XMP0 VBP VBP VDD VDD sg13_lv_pmos w=2.4u l=1u", "XMP0 VBP VBP VDD VDD sg13_lv_pmos w=2.4u"))}
+} -returnCodes error -match glob -result {*has no w or no l*}
+
+# one call into study/group/run.py with a fresh run folder, holding the kit's .spiceinit, as
+# its first argument
+proc study-folder-call {code args} {
+    global study
+    set folder [file join [tcltest::temporaryDirectory] study_probe]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join [need-env PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    try {
+        return [exec python3 -c "import sys; study = '$study'; sys.path.insert(0, study); import run\n$code" \
+            $folder {*}$args 2>@1]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+# the margin is the model's VSD less its VDSsat: the VSD of MP in the gate whose output is
+# high must be VDD less that output, 1.08 V - VOH at ss
+test study-margin-vsd {the probe's VSD of MP in the high gate is VDD less the gate's output} -body {
+    study-folder-call {
+folder = sys.argv[1]
+deck = run.probe_deck(open(study + "/biascap.sp").read(), "ss", -40)
+extra = "let vsd = @n.xhigh.xmp.nsg13_lv_pmos[vds]\nlet high = 1.08 - v(yhigh)\n" \
+        + 'echo "vsd = $&vsd"\necho "high = $&high"\n'
+open(folder + "/deck.sp", "w").write(deck.replace("op\n", "op\n" + extra, 1))
+status, output = run.simulate(folder)
+values = dict(line.split(" = ") for line in output.splitlines() if line.startswith(("vsd =", "high =")))
+print("%.4f %.4f" % (float(values["vsd"]), float(values["high"])))
+print(sorted(run.probe_figures(output, "here")[0]))}
+} -match regexp -result {^(0\.\d{4}) \1\n\['xmp'\]$}
+
+# with three 1 pF and then three 2 pF capacitors in place of csl_biascap, VBP holds 3 pF more
+test study-hold-second-run {the hold capacitance grows by the 3 pF added, against a second run} -body {
+    set holds {}
+    foreach farads {1p 2p} {
+        lappend holds [study-folder-call {
+folder, farads = sys.argv[1], sys.argv[2]
+cap = "XMXCP VDD VBP VDD VDD sg13_lv_pmos w=7.2u l=4.52u ng=6\nXMXCN VBP VDD VBP VSS sg13_lv_nmos w=4.02u l=4.52u ng=6"
+variant = open(study + "/biascap.sp").read()
+if cap not in variant:
+    raise SystemExit("the capacitor of biascap.sp is not as expected")
+open(folder + "/deck.sp", "w").write(run.probe_deck(variant.replace(cap, "chold VBP VDD " + farads), "ss", -40))
+status, output = run.simulate(folder)
+print(run.probe_figures(output, "here")[1]["vbp"])} $farads]
+    }
+    within [expr {[lindex $holds 1] - [lindex $holds 0]}] 3.0 0.06
+} -result within
+
+test study-probe-missing {a probe that printed no margin fails} -body {
+    study-call {run.probe_figures("hold vbp = 2.1", "here")}
+} -returnCodes error -match glob -result {*here: no margin or no hold capacitance printed*}
+
+test study-probe-least {the least margin of a device over both gates wins, in both orders} -body {
+    study-call {
+print(run.probe_figures("margin xmp xhigh = 0.1\nmargin xmp xlow = 0.3\nhold vbp = 2", "here")[0])
+print(run.probe_figures("margin xmp xhigh = 0.3\nmargin xmp xlow = 0.1\nhold vbp = 2", "here")[0])}
+} -result "{'xmp': 0.1}\n{'xmp': 0.1}"
 
 cleanupTests

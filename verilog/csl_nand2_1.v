@@ -9,7 +9,7 @@ module csl_nand2_1 (Y, A, B, VBP);
 
     // delays of lib/sg13g2_csl_typ_1p20V_27C.lib at an input slew of 0.3 ns and a load of 0.01 pF
     specify
-        (A => Y) = (0.611, 0.265);
-        (B => Y) = (1.172, 0.323);
+        (A => Y) = (0.454, 0.305);
+        (B => Y) = (0.696, 0.351);
     endspecify
 endmodule

@@ -2,5 +2,5 @@
 # tt, 27 C: gates at VOH = 0.600 V, drains at the Table I VOL of csl_inv_1, 0.0265 V
 # factor: width of each series device over depth times ML; sources: inner nodes from the top, V;
 # thresholds: vth of each device from the top, V; rise_mv: top device over the lowest
-dict set stacks 2 {factor 0.99987 sources {0.01287} thresholds {0.28979 0.28820} rise_mv 1.592}
-dict set stacks 3 {factor 0.99987 sources {0.01732 0.00850} thresholds {0.29034 0.28925 0.28820} rise_mv 2.141}
+dict set stacks 2 {factor 0.99980 sources {0.01284} thresholds {0.30658 0.30499} rise_mv 1.591}
+dict set stacks 3 {factor 0.99978 sources {0.01730 0.00847} thresholds {0.30713 0.30604 0.30499} rise_mv 2.141}

@@ -1,4 +1,4 @@
-# usage: python3 study/group/run.py --out DIR [--jobs N] [--point CORNER:TEMP ...] VARIANT.sp ...
+# usage: python3 study/group/run.py --out DIR [--jobs N] [--point CORNER:TEMP ...] [--kit NETLIST] VARIANT.sp ...
 
 import argparse
 import concurrent.futures
@@ -12,10 +12,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 BENCH = os.path.join(ROOT, "benches", "group.sp")
 CORNERS = {"tt": 1.2, "ss": 1.08}
 TEMPERATURES = [-40, 27, 125, 150]
-FIGURES = ["supply_dev_pct", "supply_dev_kit_pct", "vbp_kick_mv", "vbp_kick_kit_mv",
-           "spike_ratio", "bias_current_ua"]
+# the group rows on the shared rail, the kicks and the VDD step, as the bench prints them
+FIGURES = ["supply_dev_rail_pct", "supply_dev_rail_kit_pct", "supply_dev_rail_gates_pct",
+           "spike_ratio_rail", "vdd_step_pct", "vbp_kick_mv", "vbp_kick_kit_mv",
+           "vbp_kick_gates_mv", "bias_current_ua"]
 # the least is the worst for the spike ratio, the largest magnitude for the rest
-LEAST = {"spike_ratio"}
+LEAST = {"spike_ratio_rail"}
+# the saturation margins are taken at ss, 1.08 V, at the coldest and the hottest point
+MARGIN_POINTS = [("ss", -40), ("ss", 150)]
+HOLD_FREQUENCY = 1e8
 CELLS = ["csl_bias", "csl_inv_1", "csl_biascap", "csl_nand2_1", "csl_nand3_1", "csl_nor2_1"]
 # the library's pins of every cell that a cascode variant gives VBC after VBP
 LIBRARY_PINS = {
@@ -26,7 +31,7 @@ LIBRARY_PINS = {
     "csl_nor2_1": ["A", "B", "Y", "VBP", "VDD", "VSS"],
 }
 GATES = ["csl_inv_1", "csl_nand2_1", "csl_nand3_1", "csl_nor2_1"]
-UNITS = ["csl_unit", "kit_unit", "nand2_unit", "nand3_unit", "nor2_unit"]
+UNITS = ["csl_unit", "kit_unit", "nand2_unit", "nand3_unit", "nor2_unit", "held_unit"]
 
 
 class StudyError(Exception):
@@ -68,7 +73,7 @@ def add_vbc(line):
     out = []
     for word in words:
         out.append(word)
-        if re.fullmatch(r"vbp[a-z]*", word):
+        if re.fullmatch(r"vbp\w*", word):
             out.append("vbc" + word[3:])
     return " ".join(out)
 
@@ -93,7 +98,10 @@ def mix_units(lines, variant):
     return out
 
 
-def deck(bench, variant, corner, temperature):
+KIT = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+
+
+def deck(bench, variant, corner, temperature, kit=None):
     vbc = has_vbc(variant)
     lines = bench.replace("{vdd}", str(CORNERS[corner])).split("\n")
     if vbc:
@@ -108,7 +116,9 @@ def deck(bench, variant, corner, temperature):
             "icost vcost vbncost 10u",
             ("xcost vbncost vbpcost vbccost vcost 0 csl_bias" if vbc
              else "xcost vbncost vbpcost vcost 0 csl_bias")]
-    measure = ["meas tran cost_charge integ i(vcost) from=$&settle_from to=$&settle_to",
+    measure = ["let cost_from = fall + hold - 10n",
+               "let cost_to = fall + hold",
+               "meas tran cost_charge integ i(vcost) from=$&cost_from to=$&cost_to",
                "let cost = -cost_charge / 10n * 1e6",
                'echo "bias_current_ua = $&cost"']
     body = []
@@ -121,10 +131,109 @@ def deck(bench, variant, corner, temperature):
     header = [lines[0],
               ".lib cornerMOSlv.lib mos_%s" % corner,
               ".temp %s" % temperature,
-              ".include %s" % os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref",
-                                           "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice"),
+              ".include %s" % (kit or os.path.join(os.environ["PDK_ROOT"], KIT)),
               variant]
     return "\n".join(header + body) + "\n"
+
+
+def subckt_lines(text, name):
+    match = re.search(r"^\.subckt\s+%s\s.*?^\.ends" % name, text, re.M | re.I | re.S)
+    if not match:
+        raise StudyError("the variant defines no subckt %s" % name)
+    return match.group(0).split("\n")[1:-1]
+
+
+def size(word, where):
+    number = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)([munp]?)", word, re.I)
+    if not number:
+        raise StudyError("%s: %s is not a size" % (where, word))
+    return float(number.group(1)) * {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}[number.group(2).lower()]
+
+
+# MOS devices of a subckt as (name, model, w, l) in um
+def devices(text, name):
+    found = []
+    for line in subckt_lines(text, name):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        models = [word for word in words if word.startswith("sg13_")]
+        if not models:
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        where = "%s in %s" % (words[0], name)
+        if "w" not in values or "l" not in values:
+            raise StudyError("%s has no w or no l" % where)
+        found.append((words[0].lower(), models[0], size(values["w"], where), size(values["l"], where)))
+    return found
+
+
+def gate_area(text, name, model=None):
+    return sum(w * l for _, kind, w, l in devices(text, name) if model is None or kind == model)
+
+
+# MOS gate area in um2 for one unit of I0: the bias and its three hold capacitors shared by
+# 16 units, and the PMOS devices of one csl_inv_1
+def areas(variant):
+    bias = (gate_area(variant, "csl_bias") + 3 * gate_area(variant, "csl_biascap")) / 16
+    return bias, gate_area(variant, "csl_inv_1", "sg13_lv_pmos")
+
+
+# One csl_inv_1 with its output high and one with its output low on a csl_bias with three
+# csl_biascap, at one corner: the saturation margin (VSD - VDSsat) of each PMOS of the gate,
+# and the small-signal capacitance of VBP (and VBC) from a 1 A AC current into the node.
+def probe_deck(variant, corner, temperature):
+    vbc = has_vbc(variant)
+    bias = "vbp vbc" if vbc else "vbp"
+    lines = ["* saturation margins and hold capacitance",
+             ".lib cornerMOSlv.lib mos_%s" % corner,
+             ".temp %s" % temperature,
+             variant,
+             "vdd vdd 0 %s" % CORNERS[corner],
+             "iref vdd vbn 10u",
+             "xbias vbn %s vdd 0 csl_bias" % bias]
+    lines += ["xcap%d vbp vdd 0 csl_biascap" % index for index in (1, 2, 3)]
+    lines += ["xhigh 0 yhigh %s vdd 0 csl_inv_1" % bias,
+              "xlow yhigh ylow %s vdd 0 csl_inv_1" % bias,
+              "iacvbp 0 vbp dc 0 ac 1"]
+    nodes = ["vbp"]
+    if vbc:
+        lines.append("iacvbc 0 vbc dc 0 ac 0")
+        nodes.append("vbc")
+    lines += [".control", "op"]
+    for name, model, _, _ in devices(variant, "csl_inv_1"):
+        if model != "sg13_lv_pmos":
+            continue
+        for gate in ("xhigh", "xlow"):
+            device = "@n.%s.%s.nsg13_lv_pmos" % (gate, name)
+            lines.append("let margin = %s[vds] - %s[vdss]" % (device, device))
+            lines.append('echo "margin %s %s = $&margin"' % (name, gate))
+    for node in nodes:
+        for other in nodes:
+            lines.append("alter @iac%s[acmag] = %d" % (other, other == node))
+        lines.append("ac lin 1 %g %g" % (HOLD_FREQUENCY, HOLD_FREQUENCY))
+        lines.append("let hold = imag(1 / v(%s)) / (2 * pi * %g) * 1e12" % (node, HOLD_FREQUENCY))
+        lines.append('echo "hold %s = $&hold"' % node)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# the least margin of each PMOS over both output states, and the hold of each bias node
+def probe_figures(output, where):
+    margins = {}
+    for name, value in re.findall(r"^margin (\w+) \w+ = (\S+)$", output, re.M):
+        margins[name] = min(margins.get(name, float("inf")), number(value, where))
+    holds = {name: number(value, where) for name, value in re.findall(r"^hold (\w+) = (\S+)$", output, re.M)}
+    if not margins or "vbp" not in holds:
+        raise StudyError("%s: no margin or no hold capacitance printed" % where)
+    return margins, holds
+
+
+def number(text, where):
+    try:
+        return float(text)
+    except ValueError:
+        raise StudyError("%s: %s is not a number" % (where, text))
 
 
 def simulate(folder):
@@ -165,6 +274,8 @@ def main(argv):
     parser.add_argument("--out", required=True)
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--point", action="append", default=[])
+    # the extracted sg13g2_inv_1 of make extract, in place of the kit's schematic
+    parser.add_argument("--kit")
     parser.add_argument("variants", nargs="+")
     options = parser.parse_args(argv)
     points = [(corner, temperature) for corner in CORNERS for temperature in TEMPERATURES]
@@ -182,56 +293,89 @@ def main(argv):
         raise StudyError("--jobs must be at least 1")
     if "PDK_ROOT" not in os.environ:
         raise StudyError("PDK_ROOT is not set")
+    if options.kit and not os.path.isfile(options.kit):
+        raise StudyError("%s: file not found" % options.kit)
     if shutil.which("ngspice") is None:
         raise StudyError("ngspice is not on PATH")
     spiceinit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
     with open(BENCH) as handle:
         bench = handle.read()
 
+    def prepare(folder, text):
+        shutil.rmtree(folder, ignore_errors=True)
+        os.makedirs(folder)
+        shutil.copy(spiceinit, folder)
+        # ngspice starts a second OpenMP thread unless its init file sets num_threads;
+        # -D num_threads=1 on the command line does not reach it
+        with open(os.path.join(folder, ".spiceinit"), "a") as handle:
+            handle.write("set num_threads=1\n")
+        with open(os.path.join(folder, "deck.sp"), "w") as handle:
+            handle.write(text)
+
     runs = []
+    probes = []
+    variants = {}
     for path in options.variants:
         if not os.path.isfile(path):
             raise StudyError("%s: file not found" % path)
         with open(path) as handle:
             variant = handle.read()
         name = os.path.splitext(os.path.basename(path))[0]
+        variants[name] = variant
         for corner, temperature in points:
             folder = os.path.join(options.out, "%s_%s_%s" % (name, corner, temperature))
-            shutil.rmtree(folder, ignore_errors=True)
-            os.makedirs(folder)
-            shutil.copy(spiceinit, folder)
-            # ngspice starts a second OpenMP thread unless its init file sets num_threads;
-            # -D num_threads=1 on the command line does not reach it
-            with open(os.path.join(folder, ".spiceinit"), "a") as handle:
-                handle.write("set num_threads=1\n")
-            with open(os.path.join(folder, "deck.sp"), "w") as handle:
-                handle.write(deck(bench, variant, corner, temperature))
+            prepare(folder, deck(bench, variant, corner, temperature,
+                                 options.kit and os.path.abspath(options.kit)))
             runs.append((name, corner, temperature, folder))
+        for corner, temperature in MARGIN_POINTS:
+            folder = os.path.join(options.out, "%s_probe_%s_%s" % (name, corner, temperature))
+            prepare(folder, probe_deck(variant, corner, temperature))
+            probes.append((name, corner, temperature, folder))
 
     results = {}
     with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool:
-        futures = {pool.submit(simulate, run[3]): run for run in runs}
+        futures = {pool.submit(simulate, run[3]): run for run in runs + probes}
         for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
             name, corner, temperature, folder = futures[future]
-            print("ran %s %s %s C, %d of %d" % (name, corner, temperature, done, len(runs)),
-                  file=sys.stderr, flush=True)
-            results[(name, corner, temperature)] = future.result()
+            print("ran %s %s %s C, %d of %d" % (os.path.basename(folder), corner, temperature, done,
+                                                  len(futures)), file=sys.stderr, flush=True)
+            results[folder] = future.result()
 
     # first failure in run order, so that the message does not depend on timing
     table = {}
     for name, corner, temperature, folder in runs:
-        status, output = results[(name, corner, temperature)]
+        status, output = results[folder]
         where = "%s at %s, %s C (%s)" % (name, corner, temperature, folder)
         if status != 0:
             raise StudyError("%s: ngspice exited with %d" % (where, status))
         for figure, values in figures(output, where).items():
             table.setdefault(name, {}).setdefault(figure, []).extend(values)
+    margins = {}
+    holds = {}
+    for name, corner, temperature, folder in probes:
+        status, output = results[folder]
+        where = "%s probe at %s, %s C (%s)" % (name, corner, temperature, folder)
+        if status != 0:
+            raise StudyError("%s: ngspice exited with %d" % (where, status))
+        margins[(name, temperature)], holds[(name, temperature)] = probe_figures(output, where)
 
     print("| variant | " + " | ".join(FIGURES) + " |")
     print("|---" * (len(FIGURES) + 1) + "|")
-    for name in dict.fromkeys(run[0] for run in runs):
+    for name in variants:
         print("| %s | " % name + " | ".join("%.2f" % worst(figure, table[name][figure])
                                            for figure in FIGURES) + " |")
+
+    cold, hot = [temperature for _, temperature in MARGIN_POINTS]
+    print()
+    print("| variant | saturation margin at ss, %d C / %d C (V) | hold at ss, %d C (pF) | "
+          "bias gate area per unit of I0 (um2) | PMOS gate area of csl_inv_1 (um2) |" % (cold, hot, cold))
+    print("|---|---|---|---|---|")
+    for name, variant in variants.items():
+        shown = ", ".join("%s %.3f / %.3f" % (device[1:].upper(), margins[(name, cold)][device], margins[(name, hot)][device])
+                          for device in margins[(name, cold)])
+        held = ", ".join("%s %.2f" % (node.upper(), value) for node, value in holds[(name, cold)].items())
+        bias, source = areas(variant)
+        print("| %s | %s | %s | %.1f | %.2f |" % (name, shown, held, bias, source))
 
 
 if __name__ == "__main__":

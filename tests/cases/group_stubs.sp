@@ -4,7 +4,8 @@
 * twice that when the input swings past 0.9 V, and for the first 0.2 ns a further 2 uA.
 * For 2 ns after a falling input it draws 3% less, and for the first 0.2 ns 1 uA less
 * again. With its input high it sinks 0.125 uA from VBP, during the rising pulse 0.75 uA
-* more (twice that past 0.9 V), and during the falling pulse it sources 0.4375 uA.
+* more (twice that past 0.9 V), and during the falling pulse it sources 0.4375 uA. Its supply
+* current rises by 1 uA for each 10 mV of VDD above 1.2 V.
 .subckt csl_inv_1 A Y VBP VDD VSS
 bout Y VSS v = 0.6 - 0.55 * max(0, min(1, (v(A, VSS) - 0.2) / 0.2))
 rout Y VSS 1meg
@@ -17,7 +18,7 @@ tspike copy VSS early VSS z0=1k td=0.2n rel=0.5
 rearly early VSS 1k
 bswing swing VSS v = 1 + (v(A, VSS) > 0.9)
 rswing swing VSS 1meg
-bsupply VDD VSS i = 10u
+bsupply VDD VSS i = 10u + 100u * (v(VDD, VSS) - 1.2)
 + + 0.5u * v(swing, VSS) * (v(A, VSS) > 0.3) * (v(late, VSS) < 0.3) + 2u * (v(A, VSS) > 0.3) * (v(early, VSS) < 0.3)
 + - 0.3u * (v(A, VSS) < 0.3) * (v(late, VSS) > 0.3) - 1u * (v(A, VSS) < 0.3) * (v(early, VSS) > 0.3)
 bkick VBP VSS i = 0.125u * (v(A, VSS) > 0.3)
@@ -33,9 +34,11 @@ rbias ref VBP 1k
 bsupply VDD VSS i = 20u + 10u * (v(VBP, VSS) < 0.545)
 .ends
 
-* the hold capacitor: its share of VBP is in the csl_bias stand-in
+* the hold capacitor: its share of VBP is in the csl_bias stand-in, and it draws 12 uA from
+* VDD through 100 kohm
 .subckt csl_biascap VBP VDD VSS
 rhold VBP VSS 1g
+rdrain VDD VSS 100k
 .ends
 
 * sg13g2_inv_1 draws 0.1 uA, and for 2 ns after an input edge 0.97 uA more (rising)

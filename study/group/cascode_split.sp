@@ -1,0 +1,158 @@
+* cascode_split: PMOS cascode MC 2.4u/0.15u on VBC below MP 14.4u/0.5u; VBC from a replica leg, held almost wholly to VSS
+.subckt csl_bias VBN VBP VBC VDD VSS
+XMN0 VBN VBN VSS VSS sg13_lv_nmos w=1.98u l=2.5u ng=3
+XMN1 VBP VBN VSS VSS sg13_lv_nmos w=2.01u l=2.5u ng=3
+* replica of mp and mc
+XMP0 X0 VBP VDD VDD sg13_lv_pmos w=14.4u l=0.5u ng=12
+XMC0 VBP VBC X0 VDD sg13_lv_pmos w=2.4u l=0.15u ng=2
+* vbp hold
+XMP1 VDD VBP VDD VDD sg13_lv_pmos w=68.4u l=1u ng=57
+* vbc leg
+XMN2 VBC VBN VSS VSS sg13_lv_nmos w=0.66u l=2.5u ng=1
+XMT X1 VBC VDD VDD sg13_lv_pmos w=0.3u l=0.355u ng=1
+XMR VBC VBC X1 VDD sg13_lv_pmos w=0.8u l=0.15u ng=1
+* vbc hold, mostly on vss
+XMCP VDD VBC VDD VDD sg13_lv_pmos w=4u l=2u ng=2
+XMCN VSS VBC VSS VSS sg13_lv_nmos w=300u l=2u ng=150
+* today's extracted wiring, with vbc taking that of vbp
+Cw0 VBN VBP 1.47346e-15
+Cw1 VBN VDD 4.9199e-16
+Cw2 VBN VSS 3.91806e-15
+Cw3 VBP VDD 7.79008e-15
+Cw4 VBP VSS 2.18208e-15
+Cw5 VBC VDD 7.79008e-15
+Cw6 VBC VSS 2.18208e-15
+.ends
+.subckt csl_inv_1 A Y VBP VBC VDD VSS
+XMP X VBP VDD VDD sg13_lv_pmos w=14.4u l=0.5u ng=12
+XMC Y VBC X VDD sg13_lv_pmos w=2.4u l=0.15u ng=2
+XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
+XML Y A VSS VSS sg13_lv_nmos w=2.01u l=500n ng=3
+* today's extracted wiring. The fringe of y to vbp is put on x, the drain of mp, and once
+* more from y to vbc; vbc takes the wiring of vbp to the rails.
+Cw0 A VBP 3.376e-17
+Cw1 A VDD 3.59e-17
+Cw2 A VSS 5.4272e-16
+Cw3 A Y 2.3669e-16
+Cw4 VBP VDD 6.5299e-16
+Cw5 VBP VSS 2.7043e-16
+Cw6 VBP X 2.2255e-16
+Cw7 VDD VSS 2.0381e-16
+Cw8 VDD Y 2.367e-16
+Cw9 VSS Y 6.7771e-16
+Cw10 VBC VDD 6.5299e-16
+Cw11 VBC VSS 2.7043e-16
+Cw12 VBC Y 2.2255e-16
+.ends
+.subckt csl_biascap VBP VDD VSS
+XMXCP VDD VBP VDD VDD sg13_lv_pmos w=7.2u l=4.52u ng=6
+XMXCN VBP VDD VBP VSS sg13_lv_nmos w=4.02u l=4.52u ng=6
+* today's extracted wiring
+Cw0 VBP VDD 9.75032e-15
+Cw1 VBP VSS 2.29416e-15
+Cw2 VDD VSS 5.86415e-15
+.ends
+* gate stand-ins with the inverter's source and cascode; each series device is as wide as the
+* stack's depth times the inverter's ML, so that the stack keeps the inverter's beta
+.subckt csl_nand2_1 A B Y VBP VBC VDD VSS
+XMP X VBP VDD VDD sg13_lv_pmos w=14.4u l=0.5u ng=12
+XMC Y VBC X VDD sg13_lv_pmos w=2.4u l=0.15u ng=2
+XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
+XMLA Y A N1 VSS sg13_lv_nmos w=4.02u l=500n ng=6
+XMLB N1 B VSS VSS sg13_lv_nmos w=4.02u l=500n ng=6
+* today's extracted wiring. The fringe of y to vbp is put on x, the drain of mp, and once
+* more from y to vbc; vbc takes the wiring of vbp to the rails.
+Cw0 A B 6.44e-18
+Cw1 A VBP 3.49e-17
+Cw2 A VDD 1.0139e-16
+Cw3 A VSS 8.4893e-16
+Cw4 A Y 3.4845e-16
+Cw5 A N1 1.8342e-16
+Cw6 B VDD 1.4373e-16
+Cw7 B VSS 1.04058e-15
+Cw8 B Y 4.72e-18
+Cw9 B N1 1.2337e-16
+Cw10 VBP VDD 6.5908e-16
+Cw11 VBP VSS 2.6011e-16
+Cw12 VBP X 2.2342e-16
+Cw13 VBP N1 1.225e-17
+Cw14 VDD VSS 6.2471e-16
+Cw15 VDD Y 3.2089e-16
+Cw16 VDD N1 1.4404e-16
+Cw17 VSS Y 5.417e-16
+Cw18 VSS N1 1.18041e-15
+Cw19 Y N1 3.6355e-16
+Cw20 VBC VDD 6.5908e-16
+Cw21 VBC VSS 2.6011e-16
+Cw22 VBC Y 2.2342e-16
+.ends
+.subckt csl_nand3_1 A B C Y VBP VBC VDD VSS
+XMP X VBP VDD VDD sg13_lv_pmos w=14.4u l=0.5u ng=12
+XMC Y VBC X VDD sg13_lv_pmos w=2.4u l=0.15u ng=2
+XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
+XMLA Y A N1 VSS sg13_lv_nmos w=6.03u l=500n ng=9
+XMLB N1 B N2 VSS sg13_lv_nmos w=6.03u l=500n ng=9
+XMLC N2 C VSS VSS sg13_lv_nmos w=6.03u l=500n ng=9
+* today's extracted wiring. The fringe of y to vbp is put on x, the drain of mp, and once
+* more from y to vbc; vbc takes the wiring of vbp to the rails.
+Cw0 A B 5.93e-18
+Cw1 A VBP 3.52e-17
+Cw2 A VDD 1.6382e-16
+Cw3 A VSS 1.26862e-15
+Cw4 A Y 4.8904e-16
+Cw5 A N1 2.4938e-16
+Cw6 A N2 5.05e-18
+Cw7 B C 6.35e-18
+Cw8 B VDD 2.1223e-16
+Cw9 B VSS 1.28181e-15
+Cw10 B Y 1.09e-18
+Cw11 B N1 2.3195e-16
+Cw12 B N2 2.9915e-16
+Cw13 C VDD 2.1223e-16
+Cw14 C VSS 1.52205e-15
+Cw15 C N1 3.13e-18
+Cw16 C N2 3.2387e-16
+Cw17 VBP VDD 6.5905e-16
+Cw18 VBP VSS 2.5966e-16
+Cw19 VBP X 2.2392e-16
+Cw20 VBP N1 1.224e-17
+Cw21 VDD VSS 1.26242e-15
+Cw22 VDD Y 4.785e-16
+Cw23 VDD N1 1.1608e-16
+Cw24 VDD N2 3.4093e-16
+Cw25 VSS Y 7.0934e-16
+Cw26 VSS N1 1.28067e-15
+Cw27 VSS N2 1.31711e-15
+Cw28 Y N1 5.3102e-16
+Cw29 Y N2 1.3159e-16
+Cw30 N1 N2 1.26475e-15
+Cw31 VBC VDD 6.5905e-16
+Cw32 VBC VSS 2.5966e-16
+Cw33 VBC Y 2.2392e-16
+.ends
+.subckt csl_nor2_1 A B Y VBP VBC VDD VSS
+XMP X VBP VDD VDD sg13_lv_pmos w=14.4u l=0.5u ng=12
+XMC Y VBC X VDD sg13_lv_pmos w=2.4u l=0.15u ng=2
+XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
+XMLA Y A VSS VSS sg13_lv_nmos w=2.01u l=500n ng=3
+XMLB Y B VSS VSS sg13_lv_nmos w=2.01u l=500n ng=3
+* today's extracted wiring. The fringe of y to vbp is put on x, the drain of mp, and once
+* more from y to vbc; vbc takes the wiring of vbp to the rails.
+Cw0 A B 6.44e-18
+Cw1 A VBP 3.376e-17
+Cw2 A VDD 3.59e-17
+Cw3 A VSS 5.378e-16
+Cw4 A Y 2.3675e-16
+Cw5 B VDD 5.614e-17
+Cw6 B VSS 5.4994e-16
+Cw7 B Y 2.3043e-16
+Cw8 VBP VDD 6.5866e-16
+Cw9 VBP VSS 2.6267e-16
+Cw10 VBP X 2.238e-16
+Cw11 VDD VSS 3.1741e-16
+Cw12 VDD Y 3.7943e-16
+Cw13 VSS Y 1.01674e-15
+Cw14 VBC VDD 6.5866e-16
+Cw15 VBC VSS 2.6267e-16
+Cw16 VBC Y 2.238e-16
+.ends

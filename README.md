@@ -36,11 +36,11 @@ A gate is sized from its current I, the ratio Gv = beta_L / beta_D and a target 
 | cell | function | pins | bias current | size |
 |---|---|---|---|---|
 | csl_inv_1 | Y = !A | A, Y, VBP | 10 uA | 10 sites, 18.14 um2 |
-| csl_inv_2 | Y = !A | A, Y, VBP | 20 uA | 18 sites, 32.66 um2 |
-| csl_inv_4 | Y = !A | A, Y, VBP | 40 uA | 31 sites, 56.25 um2 |
-| csl_nand2_1 | Y = !(A & B) | A, B, Y, VBP | 10 uA | 28 sites, 50.80 um2 |
-| csl_nand3_1 | Y = !(A & B & C) | A, B, C, Y, VBP | 10 uA | 56 sites, 101.61 um2 |
-| csl_nor2_1 | Y = !(A \| B) | A, B, Y, VBP | 10 uA | 17 sites, 30.85 um2 |
+| csl_inv_2 | Y = !A | A, Y, VBP | 20 uA | 15 sites, 27.22 um2 |
+| csl_inv_4 | Y = !A | A, Y, VBP | 40 uA | 25 sites, 45.36 um2 |
+| csl_nand2_1 | Y = !(A & B) | A, B, Y, VBP | 10 uA | 19 sites, 34.47 um2 |
+| csl_nand3_1 | Y = !(A & B & C) | A, B, C, Y, VBP | 10 uA | 31 sites, 56.25 um2 |
+| csl_nor2_1 | Y = !(A \| B) | A, B, Y, VBP | 10 uA | 16 sites, 29.03 um2 |
 | csl_bias | reference mirror, IREF into VBN | VBN, VBP | mirrors IREF | 63 sites, 114.31 um2 |
 | csl_biascap | hold capacitor on VBP | VBP | none | 64 sites, 116.12 um2 |
 

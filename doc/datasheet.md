@@ -5,11 +5,11 @@
 | cell | function | bias current | width | area | kit reference | area ratio |
 |---|---|---|---|---|---|---|
 | csl_inv_1 | Y = !A | I0 = 10 uA | 10 sites (4.80 um) | 18.14 um2 | sg13g2_inv_1, 3 sites, 5.44 um2 | 3.3 |
-| csl_inv_2 | Y = !A | 2 I0 = 20 uA | 18 sites (8.64 um) | 32.66 um2 | sg13g2_inv_2, 4 sites, 7.26 um2 | 4.5 |
-| csl_inv_4 | Y = !A | 4 I0 = 40 uA | 31 sites (14.88 um) | 56.25 um2 | sg13g2_inv_4, 6 sites, 10.89 um2 | 5.2 |
-| csl_nand2_1 | Y = !(A & B) | I0 = 10 uA | 28 sites (13.44 um) | 50.80 um2 | sg13g2_nand2_1, 4 sites, 7.26 um2 | 7.0 |
-| csl_nand3_1 | Y = !(A & B & C) | I0 = 10 uA | 56 sites (26.88 um) | 101.61 um2 | sg13g2_nand3_1, 5 sites, 9.07 um2 | 11.2 |
-| csl_nor2_1 | Y = !(A \| B) | I0 = 10 uA | 17 sites (8.16 um) | 30.85 um2 | sg13g2_nor2_1, 4 sites, 7.26 um2 | 4.2 |
+| csl_inv_2 | Y = !A | 2 I0 = 20 uA | 15 sites (7.20 um) | 27.22 um2 | sg13g2_inv_2, 4 sites, 7.26 um2 | 3.7 |
+| csl_inv_4 | Y = !A | 4 I0 = 40 uA | 25 sites (12.00 um) | 45.36 um2 | sg13g2_inv_4, 6 sites, 10.89 um2 | 4.2 |
+| csl_nand2_1 | Y = !(A & B) | I0 = 10 uA | 19 sites (9.12 um) | 34.47 um2 | sg13g2_nand2_1, 4 sites, 7.26 um2 | 4.7 |
+| csl_nand3_1 | Y = !(A & B & C) | I0 = 10 uA | 31 sites (14.88 um) | 56.25 um2 | sg13g2_nand3_1, 5 sites, 9.07 um2 | 6.2 |
+| csl_nor2_1 | Y = !(A \| B) | I0 = 10 uA | 16 sites (7.68 um) | 29.03 um2 | sg13g2_nor2_1, 4 sites, 7.26 um2 | 4.0 |
 | csl_bias | IREF into VBN, VBP out | mirrors IREF | 63 sites (30.24 um) | 114.31 um2 | none | |
 | csl_biascap | hold capacitor on VBP | none | 64 sites (30.72 um) | 116.12 um2 | none | |
 
@@ -19,8 +19,9 @@ both states, so its static power is I times VDD: 12 uW, 24 uW and 48 uW at tt (1
 12 uW for each gate. The kit's cells draw leakage only. One csl_bias with its three csl_biascap serves 16 units of
 I0, which adds 28.9 um2 to each unit (see Group supply). Every CSL cell's width is set by its
 NMOS row, where the logic devices lie side by side in fingers of at most 0.67 um. Each device of a
-NAND stack is as wide as the stack is deep times the inverter's ML, so csl_nand3_1 carries three
-devices of nine fingers and is the widest gate at 56 sites.
+NAND stack is as wide as the stack is deep times the ML of an inverter at the NAND's Gv (4.5 for
+csl_nand2_1, 4.0 for csl_nand3_1), so csl_nand3_1 carries three devices of five fingers and is
+the widest gate at 31 sites.
 
 ## Pins
 
@@ -41,27 +42,27 @@ devices of nine fingers and is the widest gate at 56 sites.
 
 | cell | device | role | W (um) | L (um) | fingers |
 |---|---|---|---|---|---|
-| csl_inv_1 | MP | current source, gate on VBP | 2.4 | 1.0 | 2 unit fingers |
+| csl_inv_1 | MP | current source, gate on VBP | 2.1 | 1.0 | 2 unit fingers |
 | csl_inv_1 | MD | load diode | 0.34 | 0.5 | 1 |
-| csl_inv_1 | ML | logic device | 2.01 | 0.5 | 3 |
-| csl_inv_2 | MP | current source | 4.8 | 1.0 | 4 unit fingers |
+| csl_inv_1 | ML | logic device | 1.59 | 0.4 | 3 |
+| csl_inv_2 | MP | current source | 4.2 | 1.0 | 4 unit fingers |
 | csl_inv_2 | MD | load diode | 0.68 | 0.5 | 2 |
-| csl_inv_2 | ML | logic device | 4.02 | 0.5 | 6 |
-| csl_inv_4 | MP | current source | 9.6 | 1.0 | 8 unit fingers |
+| csl_inv_2 | ML | logic device | 3.2 | 0.4 | 5 |
+| csl_inv_4 | MP | current source | 8.4 | 1.0 | 8 unit fingers |
 | csl_inv_4 | MD | load diode | 1.35 | 0.5 | 3 |
-| csl_inv_4 | ML | logic device | 7.92 | 0.5 | 12 |
+| csl_inv_4 | ML | logic device | 6.4 | 0.4 | 10 |
 | csl_nand2_1 | MP, MD | as in csl_inv_1 | | | |
-| csl_nand2_1 | MLA | stack, gate A, drain on Y | 4.02 | 0.5 | 6 |
-| csl_nand2_1 | MLB | stack, gate B, source on VSS | 4.02 | 0.5 | 6 |
+| csl_nand2_1 | MLA | stack, gate A, drain on Y | 2.44 | 0.4 | 4 |
+| csl_nand2_1 | MLB | stack, gate B, source on VSS | 2.44 | 0.4 | 4 |
 | csl_nand3_1 | MP, MD | as in csl_inv_1 | | | |
-| csl_nand3_1 | MLA | stack, gate A, drain on Y | 6.03 | 0.5 | 9 |
-| csl_nand3_1 | MLB | stack, gate B | 6.03 | 0.5 | 9 |
-| csl_nand3_1 | MLC | stack, gate C, source on VSS | 6.03 | 0.5 | 9 |
+| csl_nand3_1 | MLA | stack, gate A, drain on Y | 3.25 | 0.4 | 5 |
+| csl_nand3_1 | MLB | stack, gate B | 3.25 | 0.4 | 5 |
+| csl_nand3_1 | MLC | stack, gate C, source on VSS | 3.25 | 0.4 | 5 |
 | csl_nor2_1 | MP, MD | as in csl_inv_1 | | | |
-| csl_nor2_1 | MLA, MLB | logic devices, gates A and B | 2.01 each | 0.5 | 3 each |
+| csl_nor2_1 | MLA, MLB | logic devices, gates A and B | 1.59 each | 0.4 | 3 each |
 | csl_bias | MN0 | NMOS diode on VBN | 1.98 | 2.5 | 3 |
 | csl_bias | MN1 | NMOS mirror into VBP | 2.01 | 2.5 | 3 |
-| csl_bias | MP0 | PMOS diode on VBP | 2.4 | 1.0 | 2 unit fingers |
+| csl_bias | MP0 | PMOS diode on VBP | 2.1 | 1.0 | 2 unit fingers |
 | csl_bias | MP1 | MOS capacitor, VBP to VDD | 22.8 | 1.0 | 19 |
 | csl_biascap | XCP | PMOS capacitor, gate on VBP, channel on VDD | 7.2 | 4.52 | 6 |
 | csl_biascap | XCN | NMOS capacitor, gate on VDD, channel on VBP | 4.02 | 4.52 | 6 |
@@ -70,7 +71,7 @@ The inner nodes of a NAND stack (N1 between MLA and MLB, N2 between MLB and MLC)
 Metal2 lines over the NMOS row, which the LEF gives as obstructions. Metal1 cannot carry them
 along the row, because the drains that rise to the output strap cross it.
 
-A unit finger is 1.2 um by 1 um and carries 5 uA. Every current source is a whole number of unit
+A unit finger is 1.05 um by 1 um and carries 5 uA. Every current source is a whole number of unit
 fingers, so its ratio to the csl_bias diode is exact. The mirror output MN1 is 1.5% wider than
 MN0, which centres the systematic error of the PMOS mirror between tt and ss.
 
@@ -79,22 +80,26 @@ MN0, which centres the systematic error of the PMOS mirror between tt and ss.
 When many gates on one csl_bias switch together, each output couples the charge of its source's
 gate-drain capacitance into VBP, and the kick on VBP moves every source at once. The library
 holds VBP with capacitance: every csl_bias gets three csl_biascap on its VBP net, placed beside
-it. With them, 16 csl_inv_1 switching together keep the current of their own supply within 5%,
-whether CSL gates or kit cells drive them. On the rail that they share with the bias and its
-capacitors, which row group_supply judges, they reach 6.66% at ss, -40 C (Measured rows), and
-that row is pending. doc/group_study.md compares this
-circuit with a VBP driver, a larger diode and a PMOS cascode, and gives the reasons for the
-choice. The capacitor costs area only:
+it. In a row the gates share VDD and VSS with their bias and its capacitors, and the capacitors
+return that charge through their VDD pins while the outputs move, so every output must settle
+early in the first judged window. The gates are sized for it: a unit finger of 1.05 um, logic
+devices 0.4 um long, and NAND stacks at a lower Gv (doc/group_study.md, The shared rail). On
+extracted cells, 16 csl_inv_1 then keep their shared supply within 2.94% and the spike ratio
+at 10.40 or more. The mixed group stays within 4.76% when its NANDs switch on input A, but reaches
+5.80% at ss, -40 C when they switch on the input at the foot of the stack, whose inner nodes fall
+with Y; row group_supply_gates judges that pattern and is pending at ss, -40 C and 27 C
+(doc/group_study.md, local runs on the extracted cells).
 
-| cost per unit of I0, domain of 16 units | csl_bias alone (before) | csl_bias and three csl_biascap |
+| cost per unit of I0, domain of 16 units | earlier cells | resized cells |
 |---|---|---|
-| bias area | 7.14 um2 | 28.92 um2 |
-| area with csl_inv_1 | 25.28 um2 | 47.06 um2 |
-| bias current | 1.27 uA | 1.27 uA |
+| bias area (csl_bias and three csl_biascap over 16 units) | 28.92 um2 | 28.92 um2 |
+| area with csl_inv_1 | 47.06 um2 | 47.06 um2 |
+| area with csl_nand2_1, csl_nand3_1, csl_nor2_1 | 79.72, 130.53, 59.77 um2 | 63.39, 85.17, 57.95 um2 |
+| bias current | 1.27 uA | 1.26 uA |
 | power with csl_inv_1, at 1.2 V | 13.5 uW | 13.5 uW |
 
 The bias current is the largest of csl_bias over tt and ss and the four temperatures in the
-study's run, 20.25 uA, shared by 16 units.
+study's runs, 20.25 uA before and 20.18 uA now, shared by 16 units.
 
 ## Sizing
 
@@ -102,8 +107,10 @@ MD and ML are sized by Table I of "Digital circuit techniques for mixed analog/d
 applications" (Saez, Kayal, Declercq and Schneider, Section II). The diode's beta follows from
 the bias current I and the target VOH, beta_D = 2 n I / (VOH - Vt)^2, and the logic device's from
 the ratio Gv = beta_L / beta_D. Widths are rounded to whole 10 nm fingers of at most 0.67 um,
-so the drawn Gv of csl_inv_1 is 5.91. The library's inverters and gates are drawn at VOH = 0.60 V and
-Gv = 5.9 at tt, 27 C. The high noise margin is least at -40 C, where Vt is highest, and a higher
+so the drawn Gv of csl_inv_1 is 5.85. The library's inverters and csl_nor2_1 are drawn at
+VOH = 0.60 V and Gv = 5.9 at tt, 27 C, csl_nand2_1 at Gv = 4.5 and csl_nand3_1 at Gv = 4.0. The
+logic devices are 0.4 um long and the diode 0.5 um, and Table I takes one fit of sg13_lv_nmos at
+0.5 um for both, although the threshold is about 16 mV higher at 0.4 um (design review T3). The high noise margin is least at -40 C, where Vt is highest, and a higher
 VOH would raise the supply step at ss, which is 3.9% at 0.60 V. Gv = 5.9 is the largest ratio
 whose ML fits three fingers in the NMOS row of csl_inv_1, which keeps that cell at 10 sites. The
 generator refuses a diode finger narrower than 0.30 um, a contact and its Activ enclosure,

@@ -1,13 +1,153 @@
 # Group supply study
 
 When 16 gates on one csl_bias switch together, every output couples the charge of its source's
-gate-drain capacitance into VBP, and the kick on VBP moves all 16 sources at once. In the
-sign-off run of 4a99f80 the supply current of 16 extracted csl_inv_1 left its settled value by
-up to 10.5% in the 1 ns windows from 1 ns to 10 ns after the edge, against the 5% of row
-group_supply. This study compares circuits that act on every gate kind alike and chooses the
-fix that the library draws.
+gate-drain capacitance into VBP, and the kick on VBP moves all 16 sources at once. The first
+part of this study chose three csl_biascap on every VBP net, judged on the gates' own supply. In
+a row the gates share VDD and VSS with their csl_bias and its capacitors, and there the charge
+that the outputs couple into VBP returns through the capacitors' VDD pins while the outputs are
+still moving. The group rows now judge that shared rail, and the section The shared rail below
+chooses the sizing that meets them. The sections after it record the first part.
 
-## Method
+## The shared rail
+
+### What moves the shared supply
+
+At ss, 1.08 V the outputs of the earlier cells fell 1.0 ns (csl_inv_1) to 1.4 ns (csl_nand3_1 on
+input A) after the input edge, so most of each edge lay in the first judged window, from 1 ns to
+2 ns. Three parts of the supply moved in that window: the charge through the hold capacitors'
+VDD pins, the junction and wiring charge of Y to VDD, and the lasting extra current of every
+source while VBP recovers from its kick. A helper's waveform breakdown of the schematic with the
+extracted wiring, at ss, -40 C after the outputs fall, put them at about 3.0%, 1.9% and 3.3% for
+16 csl_inv_1, and 4.6%, 2.7% and 3.3% for the mixed group. Every part is set by the charge at Y
+and by how late it moves. A hold referenced to VSS removes the first part but leaves VBP behind
+a VDD step, so a hold split between the rails removes at most a tenth of it within the 1% of
+group_vdd_step (5% for 10 mV with the whole hold on VSS).
+
+### Method
+
+study/group/run.py runs the bench that signoff runs on each variant, now printing every group
+figure on the shared rail and the change of the held groups' supply after a 10 mV step of their
+VDD. It also reports, for each PMOS of csl_inv_1, the saturation margin (the model's VSD less
+its VDSsat) at ss, 1.08 V at -40 C and 150 C with the gate's output high and low, the
+small-signal capacitance of VBP (and VBC) at ss, -40 C from an AC current at 100 MHz, which
+counts a hold in depletion at its real capacitance, and the MOS gate area of the bias and its
+three csl_biascap per unit of I0 and of csl_inv_1's PMOS devices. `--kit` puts the extracted
+sg13g2_inv_1 of make extract in place of the kit's schematic, as signoff simulates it.
+
+Schematics miss the wiring of the layout. With the earlier cells as extracted, the runner gives
+the figures of the sign-off run exactly, with the earlier schematic alone it gives 3.66% where
+the extracted cells give 6.42%, and with the extracted wiring capacitances of each cell added to
+the schematic (the Cw lines of make extract) it gives 8.12%. Every variant below carries that
+wiring, so its figures lean to the pessimistic side, and the chosen sizing was judged again on
+its own extracted cells.
+
+### Circuits compared
+
+Runs of study/group/run.py with `--kit build/extracted/sg13g2_inv_1.spice` at tt and ss and
+the four temperatures, on the sources of bc2f110 (run folders under /tmp, not kept). Each figure
+is the worst over the eight points and both edges or steps; the spike ratio takes the least.
+
+| variant | circuit | group_supply (%) | group_supply_kit (%) | group_supply_gates (%) | group_spike_ratio | group_vdd_step (%) | bias_kick (mV) | bias current (uA) |
+|---|---|---|---|---|---|---|---|---|
+| earlier cells, extracted | three csl_biascap, MP 2 x 1.2u/1u, ML at 0.5 um | 6.42 | -4.12 | 9.14 | 9.00 | 0.49 | -4.33 | 20.25 |
+| earlier cells, schematic with wiring | as above | 8.12 | -4.89 | 10.61 | 8.35 | 0.42 | -5.05 | 20.25 |
+| cascode_split | PMOS cascode MC 2.4u/0.15u below MP 14.4u/0.5u on a second bias VBC from a replica leg, VBC held about 93% to VSS (3.55 pF) | 4.14 | -2.51 | 5.86 | 14.13 | -1.65 | -0.89 | 23.93 |
+| cascode_long | MC 2.4u/0.2u below a long MP 12u/1u, VBC a PMOS diode below VDD held by 2.86 pF to VSS, PMOS-only csl_biascap of 32.4u | 3.21 | -2.07 | 4.82 | 16.00 | -0.86 | -0.44 | 23.85 |
+| own | MP and bias diode 2 x 0.9u/1u, ML at 0.3 um, bias and hold as before | -2.82 | -2.88 | 4.23 | 11.13 | 0.45 | -4.18 | 20.18 |
+| resized (chosen) | MP and bias diode 2 x 1.05u/1u, ML at 0.4 um, csl_nand2_1 at Gv 4.5 and csl_nand3_1 at Gv 4.0 | 4.02 | -3.78 | 6.75 | 9.65 | 0.41 | -4.63 | 20.22 |
+| resized cells, extracted | as drawn by the generator | -3.08 | -3.14 | 4.76 | 10.40 | 0.48 | -3.95 | 20.22 |
+
+| variant | saturation margin at ss, -40 C / 150 C (V) | VBP (and VBC) hold at ss, -40 C (pF) | bias gate area per unit of I0 (um2) | PMOS gate area of csl_inv_1 (um2) | extra pin |
+|---|---|---|---|---|---|
+| earlier cells | MP 0.187 / 0.082 | 2.20 | 11.7 | 2.40 | none |
+| cascode_split | MP 0.010 / 0.002, MC 0.141 / 0.003 | 2.47, VBC 3.55 | 53.0 | 7.56 | VBC |
+| cascode_long | MP 0.017 / 0.014, MC 0.103 / -0.051 | 5.17, VBC 2.86 | 55.4 | 12.48 | VBC |
+| own | MP 0.163 / 0.054 | 2.20 | 11.7 | 1.80 | none |
+| resized (chosen) | MP 0.176 / 0.069 | 2.20 | 11.7 | 2.10 | none |
+
+The cascodes keep MP's drain still, so VBP hardly moves, but MC's own gate-drain charge lands on
+VBC. Held to VSS, VBC keeps that charge off the VDD pin, and a VDD step then moves MP's drain
+against its source: cascode_split misses group_vdd_step at seven of the eight points and
+group_supply_gates at every ss point, and cascode_long meets the figures only with MC 51 mV out
+of saturation at ss, 150 C, where MP and MC share about 0.40 V above VOH. Both cost a second
+bias pin, about 3.3 uA more in every bias and four to five times the bias area. Three attempts
+of each are recorded in the helpers' reports behind this table: cascode_split tried VBC holds of
+0.07 to 0.27 to VDD, MC from 0.13 um to 0.2 um long and MP from 9.6 um to 28.8 um wide, and
+cascode_long tried MC from 2.4 um to 18 um wide, MP 12 um to 24 um wide and 1 um to 2 um long,
+and mixed against PMOS-only hold capacitors.
+
+The third direction acts on the charge at Y itself. A shorter ML carries the same W/L with less
+gate area, so a driving gate's output rises sooner and the outputs fall before or early in the
+first window, and a narrower source couples less charge into VBP and has less drain junction on
+Y. It needs no pin and no current.
+
+### Sizing on extracted cells
+
+The schematic own variant met every group row with room, so the sizings below were drawn by the
+generator, extracted, and run with the level, margin, bias and group benches of signoff (signoff
+run --only spec with a configuration of those four benches, on the cells built from each sizing
+from the sources of bc2f110; run folders not kept). Each figure is the worst over the eight
+points (NMH and bias_accuracy over every cell and input).
+
+| unit finger | ML length | NAND Gv | group_supply (%) | group_supply_gates (%) | group_spike_ratio | NMH (V) | bias_accuracy (%) |
+|---|---|---|---|---|---|---|---|
+| 1.2 um | 0.5 um | 5.9 | 6.42 | 9.14 | 9.00 | 0.128 | -4.08 to 4.81 |
+| 0.9 um | 0.3 um | 5.9 | 1.94 | 2.58 | 12.64 | 0.069 | -5.87 to 3.61 |
+| 1.2 um | 0.4 um | 5.9 | 3.53 | 6.21 | 9.48 | 0.105 | -4.08 |
+| 1.05 um | 0.4 um | 5.9 | 2.94 | 5.36 | 10.41 | 0.105 | -4.56 |
+| 0.95 um | 0.4 um | 4.5, 4.0 | 2.57 | 4.25 | 11.22 | 0.105 | -5.36 |
+| 1.05 um | 0.4 um | 4.5, 4.0 (chosen) | 2.94 | 4.76 | 10.40 | 0.105 | -4.56 to 4.26 |
+| 1.05 um | 0.4 um | 4.0, 3.5 | 2.94 | 4.79 | 10.42 | 0.105 | -4.56 |
+
+The threshold of sg13_lv_nmos rises as its length falls below 0.5 um (the stack measurement of
+size/stack.tcl gives 0.290 V at 0.5 um, 0.307 V at 0.4 um and 0.326 V at 0.3 um), so VIH rises
+and NMH falls: 0.069 V at 0.3 um, and 0.091 V and 0.097 V at 0.35 um with VOH raised to 0.62 V
+or Gv raised to 6.5. A narrower source loses bias accuracy at ss, where its VDSsat is higher:
+-5.87% at 0.9 um and -5.36% at 0.95 um. The chosen sizing keeps ML at 0.4 um and the unit finger
+at 1.05 um, and lowers the Gv of the NAND stacks, whose NMH has room (0.161 V and 0.179 V in the
+earlier cells), so that their inputs load the driving gate less. Its margins are thin:
+group_supply_gates 4.76% at ss, -40 C, the spike ratio 10.40 at ss, 27 C, and bias_accuracy
+-4.56% at ss, 150 C. A layout that keeps the output strap away from MP's gate bar would add
+margin to the first two, because the extracted cells carry 0.22 fF from Y to VBP where the bar
+passes under the strap. With the schematic and the earlier wiring the resized gates miss
+group_supply_gates and the spike ratio (6.75% and 9.65), which shows how much of the margin
+rests on the drawn wiring.
+
+The sizings above switch each NAND on input A. The design review of the chosen sizing (T1 in
+doc/design_review.rst) found a worse pattern: a NAND switched on the input at the foot of its
+stack, its other inputs high, falls later, because its inner nodes fall with Y. The bench now
+switches the NANDs that way. Local runs of it on the resized extracted cells gave the mixed group
+5.80%, 5.33%, 4.86% and 3.99% at ss -40, 27 and 125 C and tt -40 C, and with NAND stacks at
+Gv 4.0 and 3.5 5.67% and 5.21% at ss -40 and 27 C (run folders not kept). Row
+group_supply_gates therefore misses at ss, -40 C and 27 C and stands in signoff/pending with
+these attempts: the earlier cells (9.14%), the two cascodes (5.86% and 4.82%, the latter with MC
+out of saturation), the resized cells and the lower NAND Gv.
+
+A domain of 32 csl_inv_1 on one csl_bias with three csl_biascap, twice the rule's 16 units, gave
+on the shared rail 5.00% at ss, -40 C, 4.54% at ss, 27 C and 3.88% at tt, 27 C, with kicks of up
+to 6.7 mV, in local runs of the bench with 16 more gates in the CSL-driven group on the resized
+extracted cells (not kept). The 16-unit rule holds that row at 2.94%.
+
+### Cost
+
+| per unit of I0 | earlier cells | chosen |
+|---|---|---|
+| csl_inv_1 | 10 sites, 18.14 um2 | 10 sites, 18.14 um2 |
+| csl_nand2_1 | 28 sites, 50.80 um2 | 19 sites, 34.47 um2 |
+| csl_nand3_1 | 56 sites, 101.61 um2 | 31 sites, 56.25 um2 |
+| csl_nor2_1 | 17 sites, 30.85 um2 | 16 sites, 29.03 um2 |
+| bias share (csl_bias and three csl_biascap over 16 units) | 28.92 um2 | 28.92 um2 |
+| bias current of a csl_bias | 20.25 uA | 20.18 uA |
+| power of csl_inv_1 with its bias share at 1.2 V | 13.5 uW | 13.5 uW |
+
+The sizing costs no area, current or pin; the NAND cells shrink, because their stacks are both
+shorter and at a lower Gv.
+
+## The gates' own rail
+
+The rest of this document is the first part of the study, on the gates' own supply.
+
+## Method of the first part
 
 study/group/run.py runs benches/group.sp, the bench that signoff runs, on schematic netlists of
 csl_bias, the CSL gates and csl_biascap, at tt (1.2 V) and ss (1.08 V) and at -40, 27, 125 and
@@ -201,16 +341,9 @@ biascap_gates.sp):
 | today_gates | 9.83 | 14.61 |
 | biascap_gates | 3.08 | 4.25 |
 
-## Shared rail
+## Shared rail in the first part
 
-The rows judge the gates' own supply, with csl_bias and its capacitors on a supply of their own,
-as the bench has done since the group rows were written. On silicon the bias shares the gates'
-VDD, and the capacitors return through their VDD pins the charge that the outputs couple into
-VBP, about 0.6 fC a gate. The bench therefore also prints the group's current with its bias on
-the same rail. At ss and -40 C, where the CSL drivers are slowest and the outputs are still
-falling in the first window, that rail moves by 6.65% and its peak stands only 9.29 times below
-the kit group's. No circuit of the study removes that charge, since it is set by each source's
-gate-drain capacitance. Holding VBP to VSS instead would put the difference between the bounce
-of the two rails onto every source's gate drive, which was not simulated. tests/group_rail.test
-holds both cases as listed misses.
-
+In the first part the rows judged the gates' own supply, with csl_bias and its capacitors on a
+supply of their own. The bench also printed the group's current with its bias on the same rail,
+which moved by 6.65% at ss, -40 C with a peak only 9.29 times below the kit group's. The section
+The shared rail above is the study that followed, now that the rows judge that rail.

@@ -44,6 +44,10 @@ that source conducting I0 in both states of its inputs: for csl2cmos_1, the firs
 second path that carries I0 while A is low. The settled current may change by at most 5% between
 states (rows supply_step and conv_supply_step), and the current of a group of 16 switching
 together, averaged over each 1 ns window from 1 ns to 10 ns after the edge, by at most 5% (row
-group_supply). The group holds that limit only with the three csl_biascap of its bias: without
-them, VBP moves by up to 17 mV after a common edge and the group's current by up to 13.5%
-(doc/group_study.md).
+group_supply), on the VDD and VSS that the gates share with their csl_bias and its capacitors.
+The group holds that limit only with the three csl_biascap of its bias: without them, VBP moves
+by up to 17 mV after a common edge and the group's current by up to 13.5% (doc/group_study.md).
+
+The domain rule of 16 units has a measured margin: 16 csl_inv_1 on one csl_bias keep the shared
+supply within 2.94% at the worst point, and 32 reach 5.00% at ss, -40 C with a kick of 6.7 mV
+(doc/group_study.md, The shared rail), so a domain of twice the rule sits at the limit.
