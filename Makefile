@@ -37,7 +37,8 @@ fits: fresh-fits
 	cp build/fits/*.tcl size/fits/
 
 # every cell at tt and ss, one ngspice worker for each cell and corner in a run folder
-# of its own under build/char, then the Liberty of each corner into build/lib
+# of its own under build/char, then the Liberty of each corner into build/lib, with the areas
+# of the cells just built
 CHARACTERISED = $(shell tclsh tools/cell_names.tcl)
 CHARACTERISE = $(foreach corner,tt ss,$(addprefix char-$(corner)-,$(CHARACTERISED)))
 
@@ -51,7 +52,7 @@ characterise:
 	@$(MAKE) --no-print-directory -j$(JOBS) $(CHARACTERISE)
 
 fresh-liberty: characterise
-	@for corner in tt ss; do tclsh char/liberty.tcl --corner $$corner || exit 1; done
+	@for corner in tt ss; do tclsh char/liberty.tcl --corner $$corner --lef build/lef || exit 1; done
 
 # the committed Liberty, and the Verilog models whose delays come from it
 liberty: fresh-liberty

@@ -4,49 +4,18 @@ namespace eval coverage {
     # every bench runs at these at every corner of its row
     variable temperatures {-40 27 125 150}
     variable options {--runs --config --pending --counts}
-    variable optional {--counts}
 }
 
 proc coverage::arguments {arguments} {
     variable options
-    variable optional
-    set given {}
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments name]
-        if {$name ni $options} {
-            error "coverage: unknown option $name, the options are [join $options {, }]"
-        }
-        if {[llength $arguments] == 0 || [lindex $arguments 0] in $options} {
-            error "coverage: $name needs a value"
-        }
-        set arguments [lassign $arguments value]
-        dict set given $name $value
-    }
-    foreach name $options {
-        if {$name ni $optional && ![dict exists $given $name]} {
-            error "coverage: $name is required"
-        }
-    }
-    return $given
+    worst::options coverage $arguments $options {--runs --config --pending}
 }
 
 # name, included limits file and benches of a signoff configuration
 proc coverage::read-config {path} {
-    if {![file exists $path]} {
-        error "coverage: $path: file not found"
-    }
-    set reader {
-import json, pathlib, sys, tomllib
-with open(sys.argv[1], "rb") as handle:
-    config = tomllib.load(handle)
-print(json.dumps({"name": config.get("name", pathlib.Path(sys.argv[1]).stem),
-                  "include": config.get("include", ""),
-                  "bench": [entry.get("name", "") for entry in config.get("bench", [])]}))
-}
-    if {[catch {exec python3 -c $reader $path 2>@1} text]} {
-        error "coverage: $path: cannot be read ($text)"
-    }
-    set config [json::json2dict $text]
+    set config [worst::read-toml coverage $path {{"name": data.get("name", pathlib.Path(sys.argv[1]).stem),
+        "include": data.get("include", ""),
+        "bench": [entry.get("name", "") for entry in data.get("bench", [])]}}]
     if {[dict get $config include] eq ""} {
         error "coverage: $path includes no limits file"
     }
@@ -55,14 +24,8 @@ print(json.dumps({"name": config.get("name", pathlib.Path(sys.argv[1]).stem),
 
 # keys of signoff/pending, one a line before its reason
 proc coverage::read-pending {path} {
-    if {![file readable $path]} {
-        error "coverage: $path: file not found"
-    }
-    set fd [open $path]
-    set lines [split [read $fd] \n]
-    close $fd
     set keys {}
-    foreach line $lines {
+    foreach line [worst::read-lines coverage $path] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
         lappend keys [lindex [split $line] 0]
@@ -99,16 +62,11 @@ proc coverage::read-folder {folder} {
         error "coverage: $folder is not a run folder of the form CORNER_temp_T or CORNER_temp_T_sample_N"
     }
     set log [file join $folder run.log]
-    if {![file readable $log]} {
-        error "coverage: $log: file not found"
-    }
     set used {}
     set files {}
     foreach path [list $log [file join $folder post.log]] {
-        if {![file exists $path]} continue
-        set fd [open $path]
-        set lines [split [read $fd] \n]
-        close $fd
+        if {$path ne $log && ![file exists $path]} continue
+        set lines [worst::read-lines coverage $path]
         dict set files $path $lines
         if {$path ne $log} continue
         foreach line $lines {

@@ -14,25 +14,8 @@ namespace eval noise {
 
 proc noise::arguments {arguments} {
     variable options
-    set given [dict create --runs build/signoff/sg13g2_csl/spec/noise \
+    worst::options noise_table $arguments $options {--run} [dict create --runs build/signoff/sg13g2_csl/spec/noise \
         --limits signoff/sg13g2_csl.limits.toml --out doc/noise.md]
-    set named {}
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments name]
-        if {$name ni $options} {
-            error "noise_table: unknown option $name"
-        }
-        if {[llength $arguments] == 0 || [lindex $arguments 0] in $options} {
-            error "noise_table: $name needs a value"
-        }
-        set arguments [lassign $arguments value]
-        dict set given $name $value
-        lappend named $name
-    }
-    if {"--run" ni $named} {
-        error "noise_table: --run is required"
-    }
-    return $given
 }
 
 # corner names and, for each figure, the temperatures of its row
@@ -80,12 +63,7 @@ proc noise::run-folders {folder} {
 # the values of each figure in one run.log, in the order printed
 proc noise::read-run {log} {
     variable figures
-    if {![file readable $log]} {
-        error "noise_table: $log: file not found"
-    }
-    set fd [open $log]
-    set lines [split [read $fd] \n]
-    close $fd
+    set lines [worst::read-lines noise_table $log]
     set values {}
     foreach {figure count worst heading unit} $figures {
         dict set values $figure {}

@@ -5,27 +5,37 @@ namespace eval worst {
     variable optional {--cell-rows}
 }
 
-proc worst::arguments {arguments} {
-    variable options
-    variable optional
-    set given {}
+# OPTION VALUE pairs over the defaults in given, as a dict; every option in required must be there
+proc worst::options {who arguments options required {given {}}} {
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments name]
         if {$name ni $options} {
-            error "worst: unknown option $name"
+            error "$who: unknown option $name"
         }
         if {[llength $arguments] == 0 || [lindex $arguments 0] in $options} {
-            error "worst: $name needs a value"
+            error "$who: $name needs a value"
         }
         set arguments [lassign $arguments value]
         dict set given $name $value
     }
-    foreach name $options {
-        if {$name ni $optional && ![dict exists $given $name]} {
-            error "worst: $name is required"
+    foreach name $required {
+        if {![dict exists $given $name]} {
+            error "$who: $name is required"
         }
     }
     return $given
+}
+
+proc worst::arguments {arguments} {
+    variable options
+    variable optional
+    set required {}
+    foreach name $options {
+        if {$name ni $optional} {
+            lappend required $name
+        }
+    }
+    options worst $arguments $options $required
 }
 
 # --cells entries, CELL or CELL/INPUT, as {cell input} pairs in the order the values are printed
@@ -49,21 +59,35 @@ proc worst::entries {text} {
     return $entries
 }
 
-# [[spec]] entries by name and [[corner]] names, read by python3's tomllib
-proc worst::read-limits {path} {
+# a TOML file as a dict: python3's tomllib loads it as "data", and the expression picks from it
+proc worst::read-toml {who path expression} {
     if {![file exists $path]} {
-        error "worst: $path: file not found"
+        error "$who: $path: file not found"
     }
-    set reader {
-import json, sys, tomllib
-with open(sys.argv[1], "rb") as handle:
-    limits = tomllib.load(handle)
-print(json.dumps({"spec": limits.get("spec", []), "corner": limits.get("corner", [])}))
-}
+    set reader "import json, pathlib, sys, tomllib
+with open(sys.argv\[1\], 'rb') as handle:
+    data = tomllib.load(handle)
+print(json.dumps($expression))"
     if {[catch {exec python3 -c $reader $path 2>@1} text]} {
-        error "worst: $path: cannot be read ($text)"
+        error "$who: $path: cannot be read ($text)"
     }
-    set limits [json::json2dict $text]
+    return [json::json2dict $text]
+}
+
+# the lines of a text file
+proc worst::read-lines {who path} {
+    if {![file readable $path]} {
+        error "$who: $path: file not found"
+    }
+    set fd [open $path]
+    set lines [split [read $fd] \n]
+    close $fd
+    return $lines
+}
+
+# [[spec]] entries by name and [[corner]] names
+proc worst::read-limits {path} {
+    set limits [read-toml worst $path {{"spec": data.get("spec", []), "corner": data.get("corner", [])}}]
     set specs {}
     foreach entry [dict get $limits spec] {
         dict set specs [dict get $entry name] $entry

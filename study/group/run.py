@@ -341,23 +341,24 @@ def main(argv):
                                                   len(futures)), file=sys.stderr, flush=True)
             results[folder] = future.result()
 
+    def finished(run, kind):
+        name, corner, temperature, folder = run
+        status, output = results[folder]
+        where = "%s%s at %s, %s C (%s)" % (name, kind, corner, temperature, folder)
+        if status != 0:
+            raise StudyError("%s: ngspice exited with %d" % (where, status))
+        return output, where
+
     # first failure in run order, so that the message does not depend on timing
     table = {}
-    for name, corner, temperature, folder in runs:
-        status, output = results[folder]
-        where = "%s at %s, %s C (%s)" % (name, corner, temperature, folder)
-        if status != 0:
-            raise StudyError("%s: ngspice exited with %d" % (where, status))
-        for figure, values in figures(output, where).items():
-            table.setdefault(name, {}).setdefault(figure, []).extend(values)
+    for run in runs:
+        for figure, values in figures(*finished(run, "")).items():
+            table.setdefault(run[0], {}).setdefault(figure, []).extend(values)
     margins = {}
     holds = {}
-    for name, corner, temperature, folder in probes:
-        status, output = results[folder]
-        where = "%s probe at %s, %s C (%s)" % (name, corner, temperature, folder)
-        if status != 0:
-            raise StudyError("%s: ngspice exited with %d" % (where, status))
-        margins[(name, temperature)], holds[(name, temperature)] = probe_figures(output, where)
+    for run in probes:
+        name, _, temperature, _ = run
+        margins[(name, temperature)], holds[(name, temperature)] = probe_figures(*finished(run, " probe"))
 
     print("| variant | " + " | ".join(FIGURES) + " |")
     print("|---" * (len(FIGURES) + 1) + "|")

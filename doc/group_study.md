@@ -16,9 +16,9 @@ At ss, 1.08 V the outputs of the earlier cells fell 1.0 ns (csl_inv_1) to 1.4 ns
 input A) after the input edge, so most of each edge lay in the first judged window, from 1 ns to
 2 ns. Three parts of the supply moved in that window: the charge through the hold capacitors'
 VDD pins, the junction and wiring charge of Y to VDD, and the lasting extra current of every
-source while VBP recovers from its kick. A helper's waveform breakdown of the schematic with the
-extracted wiring, at ss, -40 C after the outputs fall, put them at about 3.0%, 1.9% and 3.3% for
-16 csl_inv_1, and 4.6%, 2.7% and 3.3% for the mixed group. Every part is set by the charge at Y
+source while VBP recovers from its kick. The waveforms of a copy of the bench on the schematic
+with the extracted wiring (not kept), at ss, -40 C after the outputs fall, put them at about
+3.0%, 1.9% and 3.3% for 16 csl_inv_1, and 4.6%, 2.7% and 3.3% for the mixed group. Every part is set by the charge at Y
 and by how late it moves. A hold referenced to VSS removes the first part but leaves VBP behind
 a VDD step, so a hold split between the rails removes at most a tenth of it within the 1% of
 group_vdd_step (5% for 10 mV with the whole hold on VSS).
@@ -70,11 +70,22 @@ VBC. Held to VSS, VBC keeps that charge off the VDD pin, and a VDD step then mov
 against its source: cascode_split misses group_vdd_step at seven of the eight points and
 group_supply_gates at every ss point, and cascode_long meets the figures only with MC 51 mV out
 of saturation at ss, 150 C, where MP and MC share about 0.40 V above VOH. Both cost a second
-bias pin, about 3.3 uA more in every bias and four to five times the bias area. Three attempts
-of each are recorded in the helpers' reports behind this table: cascode_split tried VBC holds of
-0.07 to 0.27 to VDD, MC from 0.13 um to 0.2 um long and MP from 9.6 um to 28.8 um wide, and
-cascode_long tried MC from 2.4 um to 18 um wide, MP 12 um to 24 um wide and 1 um to 2 um long,
-and mixed against PMOS-only hold capacitors.
+bias pin, about 3.3 uA more in every bias and four to five times the bias area. The sizing
+attempts of each with the wiring, the worst over the points run (ss at -40 C and 150 C, all eight
+for the last of each; runs not kept):
+
+| attempt | group_supply (%) | group_supply_gates (%) | spike ratio | group_vdd_step (%) | margins MP; MC at -40 C / 150 C (V) |
+|---|---|---|---|---|---|
+| split: MP 9.6u/0.5u, MC 3.6u/0.13u, VBC diode at 10 uA, 0.45 pF | 11.90 | 13.64 | 7.02 | -1.13 | |
+| split: MP 14.4u/0.5u, MC 2.4u/0.2u, VBC diode at 3.3 uA | 4.59 | 6.30 | 13.86 | -1.79 | MC -0.006 at 150 C |
+| split: replica leg, VSS hold 100u/2u | 5.66 | 7.34 | 12.27 | -1.65 | |
+| split: a quarter of the hold to VDD | 4.79 | 7.09 | 10.73 | -1.31 | |
+| split: chosen of its direction | 4.14 | 5.86 | 14.13 | -1.65 | 0.010 / 0.002; 0.141 / 0.003 |
+| long: MC 18u/0.2u, 1.08 pF VBC hold | 29.74 | 27.43 | 4.94 | -1.38 | 0.004 / 0.025; 0.166 / 0.000 |
+| long: MP 24u/1u, MC 2.4u/0.13u | 9.11 | 10.49 | 9.98 | -2.22 | -0.012 / 0.007; 0.167 / 0.002 |
+| long: MC 2.4u/0.2u, PMOS-only csl_biascap | 4.71 | 6.55 | 13.57 | -1.05 | 0.023 / 0.017; 0.118 / -0.028 |
+| long: MP 12u/2u | 3.81 | 5.67 | 14.68 | -0.85 | 0.008 / 0.007; 0.084 / -0.083 |
+| long: chosen of its direction | 3.21 | 4.82 | 16.00 | -0.86 | 0.017 / 0.014; 0.103 / -0.051 |
 
 The third direction acts on the charge at Y itself. A shorter ML carries the same W/L with less
 gate area, so a driving gate's output rises sooner and the outputs fall before or early in the
