@@ -328,8 +328,8 @@ the last column names what this project ran.
 Shared rail
 -----------
 
-S1 to S5 are the findings of the review of the plan's shared-rail amendment, which named a PMOS
-cascode with its VBC hold to VSS as the lead fix. The study of doc/group_study.md compared two
+S1 to S5 are the findings of the review of the shared-rail rows, which had taken a PMOS cascode
+with its VBC hold to VSS as the leading candidate. The study of doc/group_study.md compared two
 cascodes and a resizing of the gates on the shared rail with the VDD step, and the library draws
 the resizing: a unit finger of 1.05 um, logic devices 0.4 um long and NAND stacks at Gv 4.5 and
 4.0, with csl_bias and its three csl_biascap unchanged and no pin added.

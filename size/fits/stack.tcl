@@ -2,5 +2,5 @@
 # tt, 27 C: gates at VOH = 0.600 V, drains at the Table I VOL of csl_inv_1, 0.0265 V
 # factor: width of each series device over depth times ML; sources: inner nodes from the top, V;
 # thresholds: vth of each device from the top, V; rise_mv: top device over the lowest
-dict set stacks 2 {factor 0.99980 sources {0.01284} thresholds {0.30658 0.30499} rise_mv 1.591}
-dict set stacks 3 {factor 0.99978 sources {0.01730 0.00847} thresholds {0.30713 0.30604 0.30499} rise_mv 2.141}
+dict set stacks 2 {factor 0.99977 sources {0.01284} thresholds {0.30386 0.30226} rise_mv 1.594}
+dict set stacks 3 {factor 0.99974 sources {0.01730 0.00847} thresholds {0.30441 0.30331 0.30226} rise_mv 2.145}

@@ -111,7 +111,7 @@ so the drawn Gv of csl_inv_1 is 5.85. The library's inverters and csl_nor2_1 are
 VOH = 0.60 V and Gv = 5.9 at tt, 27 C, csl_nand2_1 at Gv = 4.5 and csl_nand3_1 at Gv = 4.0. The
 logic devices are 0.4 um long and the diode 0.5 um, and Table I takes one fit of sg13_lv_nmos at
 0.5 um for both, although the threshold is about 16 mV higher at 0.4 um (design review T3). The high noise margin is least at -40 C, where Vt is highest, and a higher
-VOH would raise the supply step at ss, which is 3.9% at 0.60 V. Gv = 5.9 is the largest ratio
+VOH would raise the supply step at ss, which is 3.8% at 0.60 V. Gv = 5.9 is the largest ratio
 whose ML fits three fingers in the NMOS row of csl_inv_1, which keeps that cell at 10 sites. The
 generator refuses a diode finger narrower than 0.30 um, a contact and its Activ enclosure,
 because the kit's device generator gives a narrower finger dog-bone ends that break Act.b and
@@ -120,7 +120,8 @@ source of 5 uA would need a 0.17 um diode. `make drives` checks both ends of the
 
 A NAND's logic devices are in series, and the stack must have the beta that Gv asks for. In
 the bulk-referenced square law, k equal devices in series with one gate voltage act as one
-device of 1/k their beta, so each device is drawn k times as wide as the inverter's ML. The
+device of 1/k their beta, so each device is drawn k times as wide as the ML of an inverter at
+the NAND's Gv. The
 upper devices' sources sit above VSS, which raises their threshold, and size/stack.tcl
 measures that rather than assuming the law holds. It runs ngspice at tt, 27 C on a stack of
 two and of three devices, each k times as wide as the Table I ML, with the gates at VOH and the
@@ -158,7 +159,9 @@ voltage gives n, so n is separated from beta. kp is the beta of one square.
 
 Each level of size/table1.tcl was compared with an ngspice DC sweep of the extracted csl_inv_1
 with its csl_bias at tt, 27 C (tests/table1.test, deck tests/cases/inverter_sweep.sp), with
-I = 10 uA and the drawn MD and ML.
+I = 10 uA and the drawn MD and ML. The table below is from the earlier cells, whose ML was 0.5 um
+long like the fit; tests/table1.test makes the same comparison on the resized cells in every run
+of the suite, within its tolerances, and has not been written into this table again.
 
 | level | Table I, derived form (V) | Table I, printed form (V) | sweep (V) | error of the derived form |
 |---|---|---|---|---|
@@ -176,69 +179,69 @@ MD off, is 28 mV below the sweep in either form, past the 20 mV that the other l
 test of VIH stands in tests/misses.
 
 Row voh_table1 reports the same comparison at every corner and temperature, with the fit of
-that corner and the measured source current: from -2.3% to +1.7% of VOH in the signoff run
+that corner and the measured source current: from -2.26% to +2.14% of VOH in the sign-off run
 below.
 
 ## Measured rows
 
-Figures from the benches on the extracted cells, at tt (1.2 V) and ss (1.08 V), each at -40,
-27, 125 and 150 C, in the signoff run of CI on a clean clone of commit 62a07fa on 2 cores
-(doc/runtime.md). The group rows on the shared rail, and the rows spike, spike_ratio, delay and
-max_rate of the CSL cells, are from the signoff run of `make test` on commit 9224011 on 8 cores,
-which gave the other rows the same values. The mismatch rows run 30 seeded samples at tt at each temperature. Each level
-and margin row measures csl_inv_1, csl_inv_2, csl_inv_4 and every input of csl_nand2_1,
-csl_nand3_1 and csl_nor2_1, each gate driven by a like gate and loading a like gate, with
-csl_bias on a supply of its own. The inputs that are not swept sit at their enabling level (high
-for a NAND, low for a NOR), taken from a like gate. doc/levels.md, written by tools/worst.tcl
-from the same run, gives every cell's worst value at each corner, with the temperature, sample
-and input where it falls.
+Figures from the benches on the extracted cells of the resized library, at tt (1.2 V) and ss
+(1.08 V), each at -40, 27, 125 and 150 C, in the sign-off run of commit 2f28c69 (`make
+run-signoff` on 6 cores, whose benches and cells are those of this release). The mismatch rows
+run 30 seeded samples at tt at each temperature. Each level and margin row measures csl_inv_1,
+csl_inv_2, csl_inv_4 and every input of csl_nand2_1, csl_nand3_1 and csl_nor2_1, each gate driven
+by a like gate and loading a like gate, with csl_bias on a supply of its own. The inputs that are
+not swept sit at their enabling level (high for a NAND, low for a NOR), taken from a like gate.
+The group rows judge the VDD and VSS shared by the gates, their csl_bias and its three
+csl_biascap. The rows spike, delay and max_rate give the CSL cells only. doc/levels.md and
+doc/noise.md are written from the same run.
 
 | row | limit | tt | ss | status |
 |---|---|---|---|---|
-| voh (V) | at least 0.55 | 0.600 to 0.612 | 0.659 to 0.667 | met |
-| vol (V) | at most 0.15 | 0.022 to 0.036 | 0.021 to 0.035 | met |
-| swing (V) | at least 0.45 | 0.567 to 0.581 | 0.631 to 0.643 | met |
-| supply_step (%) | -5 to 5 | 2.03 to 2.59 | 3.53 to 3.91 | met |
-| nmh (V) | at least 0.10 | 0.128 to 0.303 | 0.129 to 0.308 | met |
-| nml (V) | at least 0.12 | 0.122 to 0.338 | 0.180 to 0.391 | met |
-| nmh_mismatch (V) | at least 0.05 | 0.099 to 0.319 | not run | met |
-| nml_mismatch (V) | at least 0.06 | 0.116 to 0.352 | not run | met |
-| voh_table1 (%) | reported | -0.23 to 2.35 | -2.25 to -0.40 | stretch |
-| bias_accuracy (%) | -5 to 5 | 1.91 to 4.81 | -4.08 to -0.23 | met |
-| bias_kick (mV) | -20 to 20 | -3.64 to 3.55 | -4.33 to 4.20 | met |
-| bias_kick_kit (mV) | -20 to 20 | -3.72 to 3.57 | -4.43 to 4.22 | met |
-| bias_kick_gates (mV) | -20 to 20 | -3.62 to 3.55 | -4.31 to 4.20 | met |
-| group_supply (%), shared rail | -5 to 5 | -3.33 to 3.86 | -3.88 to 6.66 | missed at ss, -40 C, pending |
-| group_supply_kit (%), shared rail | -5 to 5 | not printed yet | not printed yet | pending |
-| group_supply_gates (%), shared rail | -5 to 5 | not printed yet | not printed yet | pending |
-| group_spike_ratio, shared rail | at least 10 | 12.3 to 75.7 | 9.36 to 39.9 | missed at ss, -40 C, pending |
-| group_vdd_step (%) | -1 to 1 | not printed yet | not printed yet | pending |
-| group_charge | reported | -1.07 to -0.04 | -0.89 to -0.02 | stretch |
-| spike (uA) | reported | 0.69 to 4.41 | 0.82 to 4.28 | stretch |
-| spike_ratio | at least 10 | 43.4 to 248 | 25.4 to 125 | met |
-| delay (ps) | reported | 353 to 839 | 454 to 866 | stretch |
-| max_rate (MHz) | reported | 310 to 605 | 348 to 579 | stretch |
+| voh (V) | at least 0.55 | 0.600 to 0.611 | 0.658 to 0.666 | met |
+| vol (V) | at most 0.15 | 0.026 to 0.058 | 0.025 to 0.057 | met |
+| swing (V) | at least 0.45 | 0.545 to 0.578 | 0.607 to 0.638 | met |
+| supply_step (%) | -5 to 5 | 1.97 to 2.49 | 3.51 to 3.81 | met |
+| nmh (V) | at least 0.10 | 0.105 to 0.248 | 0.107 to 0.250 | met |
+| nml (V) | at least 0.12 | 0.147 to 0.352 | 0.207 to 0.408 | met |
+| nmh_mismatch (V) | at least 0.05 | 0.077 to 0.273 | not run | met |
+| nml_mismatch (V) | at least 0.06 | 0.137 to 0.366 | not run | met |
+| voh_table1 (%) | reported | -0.23 to 2.14 | -2.26 to -0.47 | stretch |
+| bias_accuracy (%) | -5 to 5 | 1.44 to 4.26 | -4.57 to -0.90 | met |
+| bias_kick (mV) | -20 to 20 | -3.29 to 3.23 | -3.95 to 3.85 | met |
+| bias_kick_kit (mV) | -20 to 20 | -3.34 to 3.24 | -4.03 to 3.87 | met |
+| bias_kick_gates (mV) | -20 to 20 | -3.29 to 3.22 | -3.95 to 3.83 | met |
+| group_supply (%) | -5 to 5 | -2.59 to 2.15 | -3.08 to 2.94 | met |
+| group_supply_kit (%) | -5 to 5 | -2.73 to 1.99 | -3.14 to 2.37 | met |
+| group_supply_gates (%) | -5 to 5 | -3.56 to 3.99 | -4.19 to 5.80 | missed at ss, -40 C and 27 C, pending |
+| group_spike_ratio | at least 10 | 13.8 to 102 | 10.5 to 52.0 | met |
+| group_vdd_step (%) | -1 to 1 | -0.39 to 0.39 | -0.48 to 0.48 | met |
+| group_charge | reported | -1.21 to -0.04 | -1.02 to -0.02 | stretch |
+| spike (uA) | reported | 0.55 to 4.39 | 0.63 to 4.33 | stretch |
+| spike_ratio | at least 10 | 43.6 to 308 | 25.1 to 164 | met |
+| delay (ps) | reported | 306 to 625 | 377 to 707 | stretch |
+| max_rate (MHz) | reported | 429 to 676 | 470 to 700 | stretch |
 
 ### Gates, worst input
 
 The worst value over each gate's inputs, from doc/levels.md. The levels agree between inputs to
 within 1 mV, so the table names the input only for the margins. Table I's VOH error of the
-gates lies between -2.25% (ss, -40 C) and +2.35% (csl_nand3_1, tt, 150 C).
+gates lies between -2.26% (ss, -40 C) and +2.14% (tt).
 
 | cell | voh (V) | vol (V) | swing (V) | supply_step (%) | nmh (V), input | nml (V), input | nmh_mismatch (V), input | nml_mismatch (V), input |
 |---|---|---|---|---|---|---|---|---|
-| csl_nand2_1 | 0.6003, tt 27 C | 0.0357, tt 150 C | 0.5689, tt 150 C | 3.91, ss -40 C | 0.161, A, tt -40 C | 0.148, B, tt 150 C | 0.146, A, sample 12 | 0.142, A, sample 20 |
-| csl_nand3_1 | 0.6003, tt 27 C | 0.0357, tt 150 C | 0.5672, tt 150 C | 3.91, ss -40 C | 0.179, A, tt -40 C | 0.122, C, tt 150 C | 0.158, A, sample 14 | 0.116, C, sample 6 |
-| csl_nor2_1 | 0.6003, tt 27 C | 0.0357, tt 150 C | 0.5689, tt 150 C | 3.91, ss -40 C | 0.128, A, tt -40 C | 0.196, A, tt 150 C | 0.109, A, sample 4 | 0.188, A, sample 23 |
-| csl_inv_1, for comparison | 0.6003, tt 27 C | 0.0357, tt 150 C | 0.5707, tt 150 C | 3.91, ss -40 C | 0.128, tt -40 C | 0.197, tt 150 C | 0.099, sample 27 | 0.188, sample 13 |
+| csl_nand2_1 | 0.5996, tt 27 C | 0.0509, tt 150 C | 0.5536, tt 150 C | 3.78, ss -40 C | 0.117, A, tt -40 C | 0.173, B, tt 150 C | 0.091, A, sample 21 | 0.163, B, sample 3 |
+| csl_nand3_1 | 0.5996, tt 27 C | 0.0580, tt 150 C | 0.5450, tt 150 C | 3.77, ss -40 C | 0.125, A, tt -40 C | 0.147, C, tt 150 C | 0.106, A, sample 2 | 0.137, C, sample 3 |
+| csl_nor2_1 | 0.5996, tt 27 C | 0.0382, tt 150 C | 0.5662, tt 150 C | 3.81, ss -40 C | 0.105, A, tt -40 C | 0.212, A, tt 150 C | 0.082, A, sample 12 | 0.199, B, sample 4 |
+| csl_inv_1, for comparison | 0.5996, tt 27 C | 0.0382, tt 150 C | 0.5676, tt 150 C | 3.81, ss -40 C | 0.105, tt -40 C | 0.212, tt 150 C | 0.077, sample 30 | 0.198, sample 7 |
 
 The mismatch samples run at tt, the high margin's at -40 C and the low margin's at 150 C. A NOR
 input behaves as an inverter, since its other device is off. A NAND has the inverter's VOH and,
-with every input high, its VOL. Its low margin is smaller than the inverter's, because each
-stack device is as wide as the stack is deep times ML: with the other devices fully on, the
-swept device alone is that much stronger than ML, and the output starts to fall at a lower
-input. csl_nand3_1 keeps 1.6 mV above row nml at tt, 150 C on input C, the device at VSS. Its
-high margin is larger than the inverter's for the same reason.
+with every input high, a VOL of an inverter at its own Gv, 4.5 or 4.0, which is higher than the
+inverter's. Its low margin is smaller than the inverter's, because each stack device is as wide
+as the stack is deep times the ML of its Gv: with the other devices fully on, the swept device
+alone is that much stronger, and the output starts to fall at a lower input. csl_nand3_1 keeps
+27 mV above row nml at tt, 150 C on input C, the device at VSS. Its high margin is larger than
+the inverter's for the same reason.
 
 ![Transfer curves of csl_inv_1](transfer.png)
 
@@ -249,25 +252,20 @@ least at -40 C and the low one at 150 C.
 csl_inv_1 and csl_inv_2 have the same levels, since every device of csl_inv_2 is exactly twice
 that of csl_inv_1. The supply step is the change of the settled current from the high to the
 low output state: in the low state MP sees more drain-source voltage and carries more current.
-The group rows run 16 csl_inv_1 on one csl_bias with its three csl_biascap, driven by CSL
-inverters (group_supply, bias_kick) or by sg13g2_inv_1 (the _kit rows), against 16 sg13g2_inv_1
-driven by sg13g2_inv_1, each gate loaded by a like gate and 2 fF. The _gates rows run 4
-csl_inv_1, 4 csl_nand2_1, 4 csl_nand3_1 and 4 csl_nor2_1 on a csl_bias and three csl_biascap of
-their own, each at the input pattern that moved the supply of 16 like gates most: a NAND
-switches on A with its other inputs held high, a NOR on both inputs from one driver
+The group rows run 16 csl_inv_1 on one csl_bias with its three csl_biascap, all on one VDD
+and VSS, driven by CSL inverters (group_supply, bias_kick) or by sg13g2_inv_1 (the _kit rows),
+against 16 sg13g2_inv_1 driven by sg13g2_inv_1, each gate loaded by a like gate and 2 fF. The
+_gates rows run 4 csl_inv_1, 4 csl_nand2_1, 4 csl_nand3_1 and 4 csl_nor2_1 on a csl_bias and
+three csl_biascap of their own, each at its worst input pattern: a NAND switches on the input at
+the foot of its stack with its other inputs held high, a NOR on both inputs from one driver
 (doc/group_study.md). The mixed group misses group_supply_gates at ss after its inputs rise,
-5.75% at -40 C and 5.40% at 27 C, because the NAND and NOR outputs fall 1.2 ns to 1.4 ns after
-the edge, inside the first window. More hold capacitance hardly changes it (doc/group_study.md). The rows judge the gates' own
-supply, with the bias on a supply of its own. On a rail shared with the bias and its capacitors,
-which return the charge that the outputs couple into VBP, the same run gave up to 3.86% at tt
-and 6.66% at ss, -40 C, and a spike ratio of 12.3 at tt and 9.36 at ss, -40 C (two listed misses
-of tests/group_rail.test). The specification's group rows now judge that shared rail, as a row does, and those figures
-are pending until the circuit keeps the returned charge off the supply; the gates' own rail
-stays printed without a row. group_charge is the excess charge of 16 sg13g2_inv_1 over that of
-16 csl_inv_1 over 250 ns after the edge, signed.
+5.80% at -40 C and 5.33% at 27 C, because a NAND's inner nodes fall with its output and hold the
+edge in the first window. group_vdd_step steps the shared VDD of two more groups of 16
+csl_inv_1, inputs held low and high, by 10 mV. group_charge is the excess charge of 16
+sg13g2_inv_1 over that of 16 csl_inv_1 over 250 ns after the edge, signed.
 
-After the supply ramps up in 10 ns, a gate's current settles within 1% in 182 ns to 235 ns with
-the three csl_biascap on its bias, against 28 ns to 35 ns for a csl_bias alone (benches/bias.sp,
+After the supply ramps up in 10 ns, a gate's current settles within 1% in 192 ns to 248 ns with
+the three csl_biascap on its bias, against 29 ns to 37 ns for a csl_bias alone (benches/bias.sp,
 same run, over tt and ss and the four temperatures). Every other row of the specification is pending, as listed in
 signoff/pending.
 
@@ -276,36 +274,36 @@ signoff/pending.
 Both Liberty files, lib/sg13g2_csl_typ_1p20V_27C.lib and lib/sg13g2_csl_slow_1p08V_125C.lib, are
 written by `make liberty` from ngspice runs on the netlists of `signoff extract`, with csl_bias
 and its 10 uA reference on a supply of their own, as in signoff's fixture. An input swings as a
-straight ramp between the levels of a driving csl_inv_1 at that corner, 0.0264 V and 0.6003 V at
-tt, 27 C and 0.0329 V and 0.6650 V at ss, 125 C. Delays are taken at 50% and slews between 20%
+straight ramp between the levels of a driving csl_inv_1 at that corner, 0.0298 V and 0.5996 V at
+tt, 27 C and 0.0359 V and 0.6634 V at ss, 125 C. Delays are taken at 50% and slews between 20%
 and 80% of that swing, on inputs and outputs, and the files state their thresholds as such
 shares, since signoff's arcs check reads them so for an input with stated levels. Each arc has
 7 by 7 tables, input slews of 20 ps to 4 ns by loads of 1 fF to 96 fF for each unit of I0. The
-arcs check of the same signoff run passed every delay, slew, capacitance, leakage and energy
-item of the six logic cells at both corners, the worst delay 1.2% from ngspice.
+arcs check of the sign-off run of 2f28c69 passed all 195 of its delay, slew, capacitance,
+leakage and energy items of the six logic cells at both corners.
 
 Each cell's slowest input, at an input slew of 0.3 ns and a load of 10 fF (the point of the
 Verilog delays), from the committed Liberty:
 
 | cell | corner | input | rise (ps) | fall (ps) | output slew rise / fall (ps) | input capacitance (fF) | static power (uW) |
 |---|---|---|---|---|---|---|---|
-| csl_inv_1 | tt | A | 433 | 260 | 572 / 147 | 8.93 | 12.37 |
-| csl_inv_2 | tt | A | 274 | 227 | 374 / 119 | 17.55 | 24.74 |
-| csl_inv_4 | tt | A | 194 | 208 | 282 / 110 | 34.38 | 49.47 |
-| csl_nand2_1 | tt | B | 1172 | 323 | 986 / 159 | 17.29 (A), 16.75 (B) | 12.30 |
-| csl_nand3_1 | tt | C | 2439 | 437 | 1728 / 209 | 25.70 (A), 24.75 (B), 24.87 (C) | 12.26 |
-| csl_nor2_1 | tt | A, B | 496 | 272 | 650 / 160 | 8.94 (A), 8.92 (B) | 12.44 |
-| csl_inv_1 | ss | A | 551 | 260 | 689 / 173 | 9.18 | 10.59 |
-| csl_inv_2 | ss | A | 365 | 222 | 446 / 141 | 18.04 | 21.17 |
-| csl_inv_4 | ss | A | 276 | 200 | 334 / 131 | 35.31 | 42.34 |
-| csl_nand2_1 | ss | B | 1454 | 331 | 1284 / 195 | 17.76 (A), 17.30 (B) | 10.49 |
-| csl_nand3_1 | ss | C | 2965 | 461 | 2307 / 266 | 26.39 (A), 25.41 (B), 25.23 (C) | 10.45 |
-| csl_nor2_1 | ss | A, B | 627 | 274 | 788 / 188 | 9.18 (A), 9.17 (B) | 10.68 |
+| csl_inv_1 | tt | A | 376 | 273 | 555 / 161 | 6.13 | 12.31 |
+| csl_inv_2 | tt | A | 221 | 236 | 360 / 123 | 11.75 | 24.62 |
+| csl_inv_4 | tt | A | 139 | 214 | 264 / 110 | 23.21 | 49.24 |
+| csl_nand2_1 | tt | B | 696 | 351 | 719 / 213 | 8.78 (A), 8.42 (B) | 12.24 |
+| csl_nand3_1 | tt | C | 1157 | 464 | 988 / 279 | 11.34 (A), 10.90 (B), 11.21 (C) | 12.21 |
+| csl_nor2_1 | tt | A | 428 | 285 | 622 / 175 | 6.13 (A), 6.12 (B) | 12.38 |
+| csl_inv_1 | ss | A | 484 | 270 | 668 / 183 | 6.24 | 10.51 |
+| csl_inv_2 | ss | A | 306 | 227 | 432 / 143 | 12.01 | 21.01 |
+| csl_inv_4 | ss | A | 215 | 201 | 316 / 129 | 23.70 | 42.02 |
+| csl_nand2_1 | ss | B | 882 | 351 | 921 / 242 | 8.95 (A), 8.65 (B) | 10.41 |
+| csl_nand3_1 | ss | C | 1464 | 472 | 1315 / 320 | 11.57 (A), 11.19 (B), 11.49 (C) | 10.37 |
+| csl_nor2_1 | ss | A | 546 | 283 | 751 / 199 | 6.24 (A), 6.23 (B) | 10.60 |
 
-The input next to the output is the fastest of a NAND: csl_nand2_1 rises from A in 611 ps and
-csl_nand3_1 in 779 ps at tt. The slow rise from the input at VSS comes from the inner nodes of
-the stack, which the source must charge with the output. VBP presents 21.8 fF for each unit of
-I0, csl_bias's VBN 74.7 fF and csl_biascap's VBP 627 fF at tt.
+The input next to the output is the fastest of a NAND: csl_nand2_1 rises from A in 454 ps and
+csl_nand3_1 in 533 ps at tt. The slow rise from the input at VSS comes from the inner nodes of
+the stack, which the source must charge with the output. VBP presents 19.2 fF for each unit of
+I0, csl_bias's VBN 74.9 fF and csl_biascap's VBP 630 fF at tt.
 
 A CSL gate draws its bias current in every state, so its leakage in Liberty is that current
 times VDD, and the states of a cell lie within 4% of each other. Its internal energy is
@@ -314,15 +312,15 @@ arcs check takes it, so it is negative: a CSL output charges its load from the b
 that the supply delivers in every state, so the supply draws no extra charge for it, and STA's
 switching power plus this internal energy gives the small remainder that the supply really
 draws. A slow input gives a negative delay, since the
-output switches when the input crosses about 0.39 V, above mid-swing. Every cell is dont_use in
+output switches when the input crosses a level above mid-swing. Every cell is dont_use in
 both files, so that synthesis never maps CMOS logic onto CSL levels.
 
 The tables assume a linear load. A CSL input's capacitance is small below Vt and large above it,
 so a CSL gate loaded by another reaches mid-swing sooner on a rising output, and later on a
 falling one, than the Liberty says. In the noise bench, csl_inv_1 at tt, 27 C loaded by
-csl_inv_1 and 2 fF rises in 332 ps and falls in 432 ps, where its typical tables give 473 ps and
-336 ps at the same input slews and a load of 2 fF plus the Liberty's 8.93 fF. Over a path of
-alternate edges the two errors partly cancel (764 ps against 809 ps). The test of this
+csl_inv_1 and 2 fF rises in 257 ps and falls in 365 ps, where its typical tables give 350 ps and
+284 ps at the same input slews and a load of 2 fF plus the Liberty's 6.13 fF. Over a path of
+alternate edges the two errors partly cancel (622 ps against 634 ps). The test of this
 comparison is a listed miss (noise-delay-liberty).
 
 ## Switching noise
@@ -333,34 +331,35 @@ A with its other inputs held high, a NOR on A with B held low, and each CSL cell
 of its own. The spike is the largest deviation of the cell's VDD current from its settled value
 after either edge, and the spike ratio the quieter kit cell's spike over the CSL cell's. doc/noise.md
 (`make noise`) gives every figure at tt, 27 C and at its worst over tt and ss and the four
-temperatures, from the signoff run of `make test` on commit 9224011 on 8 cores:
+temperatures, from the sign-off run of commit 2f28c69 (`make run-signoff` on 6 cores):
 
 | cell | spike, tt 27 C (uA) | spike ratio, tt 27 C | least spike ratio | delay, tt 27 C (ps) | largest delay | max rate, tt 27 C (MHz) | least max rate |
 |---|---|---|---|---|---|---|---|
-| csl_inv_1 | 1.08 | 167 | 80.3 (ss, -40 C) | 432 | 494 (ss, -40 C) | 501 | 372 (tt, 150 C) |
-| csl_inv_2 | 1.95 | 92.8 | 46.2 (ss, -40 C) | 490 | 594 (ss, -40 C) | 575 | 419 (ss, 150 C) |
-| csl_inv_4 | 4.03 | 44.8 | 25.4 (ss, -40 C) | 679 | 866 (ss, -40 C) | 540 | 385 (tt, 150 C) |
-| csl_nand2_1 | 0.965 | 187 | 91.6 (ss, -40 C) | 484 | 661 (ss, 150 C) | 470 | 340 (tt, 150 C) |
-| csl_nand3_1 | 0.976 | 185 | 95.3 (ss, -40 C) | 627 | 853 (ss, 150 C) | 428 | 311 (tt, 150 C) |
-| csl_nor2_1 | 1.20 | 151 | 74.0 (ss, -40 C) | 451 | 540 (ss, 150 C) | 455 | 341 (tt, 150 C) |
-| sg13g2_inv_1 | 184 | | | 29.8 | 47.5 (ss, 125 C) | 14108 | 8464 (ss, 27 C) |
-| sg13g2_nand2_1 | 181 | | | 46.2 | 75.5 (ss, 150 C) | 13697 | 8267 (ss, 27 C) |
+| csl_inv_1 | 0.967 | 187 | 95.5 (ss, 27 C) | 365 | 431 (ss, -40 C) | 614 | 482 (tt, 150 C) |
+| csl_inv_2 | 1.83 | 98.5 | 50.8 (ss, -40 C) | 406 | 496 (ss, -40 C) | 645 | 581 (tt, 150 C) |
+| csl_inv_4 | 3.98 | 45.4 | 25.1 (ss, -40 C) | 557 | 707 (ss, -40 C) | 634 | 580 (tt, 150 C) |
+| csl_nand2_1 | 0.743 | 243 | 125 (ss, 27 C) | 424 | 502 (ss, -40 C) | 600 | 450 (tt, 150 C) |
+| csl_nand3_1 | 0.699 | 258 | 133 (ss, 27 C) | 465 | 557 (ss, -40 C) | 574 | 429 (tt, 150 C) |
+| csl_nor2_1 | 1.09 | 165 | 87.6 (ss, 27 C) | 383 | 453 (ss, -40 C) | 595 | 437 (tt, 150 C) |
+| sg13g2_inv_1 | 184 | | | 29.9 | 47.5 (ss, 27 C) | 14108 | 8464 (ss, 27 C) |
+| sg13g2_nand2_1 | 181 | | | 46.3 | 75.5 (ss, 150 C) | 13697 | 8267 (ss, 27 C) |
 
-Row spike_ratio is met at every corner and temperature, least 25.4 for csl_inv_4 at ss, -40 C.
+Row spike_ratio is met at every corner and temperature, least 25.1 for csl_inv_4 at ss, -40 C.
 "Digital circuit techniques for mixed analog/digital circuits applications" (Section II) finds
-CSL spikes about a factor of 10 below those of static CMOS; here the unit gates' spikes lie 151
-to 187 times below at tt, 27 C and at least 74 times below anywhere, and csl_inv_4, which steers
+CSL spikes about a factor of 10 below those of static CMOS; here the unit gates' spikes lie 165
+to 258 times below at tt, 27 C and at least 87 times below anywhere, and csl_inv_4, which steers
 four times the current, at least 25 times. The delay is the larger of the two edges. csl_inv_4
-is slower than csl_inv_1 here because its 34 fF input is driven by csl_inv_1. The highest toggle
-rate is that of a square wave at the drivers' input at which the output still swings 0.45 V; at
-tt, 27 C csl_inv_1 swings 0.464 V at 5% below its rate and 0.443 V at 5% above it, over 8
-periods in a separate run (test noise-rate-second).
+is slower than csl_inv_1 here because its 23 fF input is driven by csl_inv_1. The highest toggle
+rate is that of a square wave at the drivers' input at which the output still swings 0.45 V. At
+tt, 27 C csl_inv_1 swings 0.478 V at 5% below its rate and 0.457 V at 5% above it over 8 periods
+in a separate run, and 0.430 V at 15% above, so the bench's rate lies about 9% low for the
+resized cells (test noise-rate-second, a listed miss).
 
 The spike of csl_inv_1 is carried by the drain junction of its current source and the wiring
-from Y to VDD, 0.606 fF in all at the mid-swing bias, times the output's steepest slope, 1.55
-V/ns on its fall: 0.94 uA by hand against 1.08 uA simulated. The rest is the source's channel,
-whose current rises by some 0.06 uA while the falling output pulls VBP about 1 mV low through
-its gate-drain capacitance (test noise-inverter-hand).
+from Y to VDD, 0.536 fF in all at a reverse bias of 0.89 V, times the output's steepest slope,
+and the source's channel, whose current rises while the falling output pulls VBP low through its
+gate-drain capacitance (test noise-inverter-hand compares the simulated spike with that hand
+figure within 20%).
 
 ![VDD current of csl_inv_1 and sg13g2_inv_1 at one rising output](noise.png)
 
@@ -370,11 +369,11 @@ steps down by the supply step as the output settles high; the kit inverter draws
 uA and nothing before or after.
 
 The power-delay product of csl_inv_1 at tt, 27 C under this load is its static power times its
-delay, 12.37 uW x 432 ps = 5.3 fJ, with 0.08 fJ of switching energy above that for each output
+delay, 12.31 uW x 365 ps = 4.5 fJ, with 0.06 fJ of switching energy above that for each output
 edge; sg13g2_inv_1 draws 5.44 fJ from its supply for each output edge under the same load and
-switches in 29.8 ps. For each switching event at its fastest rate the CSL gate spends about the
+switches in 29.9 ps. For each switching event at its fastest rate the CSL gate spends about the
 energy of the kit's, but it spends it whether it switches or not: at an activity of 10 MHz of
-output edges the kit inverter averages 0.05 uW against the CSL gate's 12.4 uW. The kit figure is
+output edges the kit inverter averages 0.05 uW against the CSL gate's 12.3 uW. The kit figure is
 within 7% of the kit's own Liberty (internal energy and C VDD^2 / 2 at the same slew and load,
 test noise-energy-kit).
 

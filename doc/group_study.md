@@ -111,7 +111,7 @@ points (NMH and bias_accuracy over every cell and input).
 | 1.05 um | 0.4 um | 4.0, 3.5 | 2.94 | 4.79 | 10.42 | 0.105 | -4.56 |
 
 The threshold of sg13_lv_nmos rises as its length falls below 0.5 um (the stack measurement of
-size/stack.tcl gives 0.290 V at 0.5 um, 0.307 V at 0.4 um and 0.326 V at 0.3 um), so VIH rises
+size/stack.tcl gives about 0.29 V at 0.5 um, 0.30 V at 0.4 um and 0.33 V at 0.3 um), so VIH rises
 and NMH falls: 0.069 V at 0.3 um, and 0.091 V and 0.097 V at 0.35 um with VOH raised to 0.62 V
 or Gv raised to 6.5. A narrower source loses bias accuracy at ss, where its VDSsat is higher:
 -5.87% at 0.9 um and -5.36% at 0.95 um. The chosen sizing keeps ML at 0.4 um and the unit finger
