@@ -12,7 +12,7 @@ XMN2 VBC VBN VSS VSS sg13_lv_nmos w=660n l=2.5u ng=1
 XMB VBC VBC VDD VDD sg13_lv_pmos w=170n l=350n ng=1
 * vbc held to vss
 XMXC VSS VBC VSS VSS sg13_lv_nmos w=40u l=10u ng=8
-* today's extracted wiring
+* extracted wiring of the earlier cells
 Cw0 VBN VBP 1.47346e-15
 Cw1 VBN VDD 4.9199e-16
 Cw2 VBN VSS 3.91806e-15
@@ -24,7 +24,7 @@ XMP X VBP VDD VDD sg13_lv_pmos w=12u l=1u ng=10
 XMC Y VBC X VDD sg13_lv_pmos w=2.4u l=200n ng=2
 XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
 XML Y A VSS VSS sg13_lv_nmos w=2.01u l=500n ng=3
-* today's extracted wiring, its vbp to y coupling moved to vbc
+* extracted wiring of the earlier cells, its vbp to y coupling moved to vbc
 Cw0 A VBP 3.376e-17
 Cw1 A VDD 3.59e-17
 Cw2 A VSS 5.4272e-16
@@ -39,7 +39,7 @@ Cw9 VSS Y 6.7771e-16
 .subckt csl_biascap VBP VDD VSS
 * pmos only: an nmos capacitor's channel also couples VBP to the substrate
 XMXCP VDD VBP VDD VDD sg13_lv_pmos w=32.4u l=4.52u ng=27
-* today's extracted wiring
+* extracted wiring of the earlier cells
 Cw0 VBP VDD 9.75032e-15
 Cw1 VBP VSS 2.29416e-15
 Cw2 VDD VSS 5.86415e-15
@@ -51,7 +51,7 @@ XMC Y VBC X VDD sg13_lv_pmos w=2.4u l=200n ng=2
 XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
 XMLA Y A N1 VSS sg13_lv_nmos w=4.02u l=500n ng=6
 XMLB N1 B VSS VSS sg13_lv_nmos w=4.02u l=500n ng=6
-* today's extracted wiring, its vbp to y coupling moved to vbc
+* extracted wiring of the earlier cells, its vbp to y coupling moved to vbc
 Cw0 A B 6.44e-18
 Cw1 A VBP 3.49e-17
 Cw2 A VDD 1.0139e-16
@@ -80,7 +80,7 @@ XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
 XMLA Y A N1 VSS sg13_lv_nmos w=6.03u l=500n ng=9
 XMLB N1 B N2 VSS sg13_lv_nmos w=6.03u l=500n ng=9
 XMLC N2 C VSS VSS sg13_lv_nmos w=6.03u l=500n ng=9
-* today's extracted wiring, its vbp to y coupling moved to vbc
+* extracted wiring of the earlier cells, its vbp to y coupling moved to vbc
 Cw0 A B 5.93e-18
 Cw1 A VBP 3.52e-17
 Cw2 A VDD 1.6382e-16
@@ -119,7 +119,7 @@ XMC Y VBC X VDD sg13_lv_pmos w=2.4u l=200n ng=2
 XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
 XMLA Y A VSS VSS sg13_lv_nmos w=2.01u l=500n ng=3
 XMLB Y B VSS VSS sg13_lv_nmos w=2.01u l=500n ng=3
-* today's extracted wiring, its vbp to y coupling moved to vbc
+* extracted wiring of the earlier cells, its vbp to y coupling moved to vbc
 Cw0 A B 6.44e-18
 Cw1 A VBP 3.376e-17
 Cw2 A VDD 3.59e-17

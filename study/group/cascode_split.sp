@@ -14,7 +14,7 @@ XMR VBC VBC X1 VDD sg13_lv_pmos w=0.8u l=0.15u ng=1
 * vbc hold, mostly on vss
 XMCP VDD VBC VDD VDD sg13_lv_pmos w=4u l=2u ng=2
 XMCN VSS VBC VSS VSS sg13_lv_nmos w=300u l=2u ng=150
-* today's extracted wiring, with vbc taking that of vbp
+* extracted wiring of the earlier cells, with vbc taking that of vbp
 Cw0 VBN VBP 1.47346e-15
 Cw1 VBN VDD 4.9199e-16
 Cw2 VBN VSS 3.91806e-15
@@ -28,7 +28,7 @@ XMP X VBP VDD VDD sg13_lv_pmos w=14.4u l=0.5u ng=12
 XMC Y VBC X VDD sg13_lv_pmos w=2.4u l=0.15u ng=2
 XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
 XML Y A VSS VSS sg13_lv_nmos w=2.01u l=500n ng=3
-* today's extracted wiring. The fringe of y to vbp is put on x, the drain of mp, and once
+* extracted wiring of the earlier cells. The fringe of y to vbp is put on x, the drain of mp, and once
 * more from y to vbc; vbc takes the wiring of vbp to the rails.
 Cw0 A VBP 3.376e-17
 Cw1 A VDD 3.59e-17
@@ -47,7 +47,7 @@ Cw12 VBC Y 2.2255e-16
 .subckt csl_biascap VBP VDD VSS
 XMXCP VDD VBP VDD VDD sg13_lv_pmos w=7.2u l=4.52u ng=6
 XMXCN VBP VDD VBP VSS sg13_lv_nmos w=4.02u l=4.52u ng=6
-* today's extracted wiring
+* extracted wiring of the earlier cells
 Cw0 VBP VDD 9.75032e-15
 Cw1 VBP VSS 2.29416e-15
 Cw2 VDD VSS 5.86415e-15
@@ -60,7 +60,7 @@ XMC Y VBC X VDD sg13_lv_pmos w=2.4u l=0.15u ng=2
 XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
 XMLA Y A N1 VSS sg13_lv_nmos w=4.02u l=500n ng=6
 XMLB N1 B VSS VSS sg13_lv_nmos w=4.02u l=500n ng=6
-* today's extracted wiring. The fringe of y to vbp is put on x, the drain of mp, and once
+* extracted wiring of the earlier cells. The fringe of y to vbp is put on x, the drain of mp, and once
 * more from y to vbc; vbc takes the wiring of vbp to the rails.
 Cw0 A B 6.44e-18
 Cw1 A VBP 3.49e-17
@@ -93,7 +93,7 @@ XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
 XMLA Y A N1 VSS sg13_lv_nmos w=6.03u l=500n ng=9
 XMLB N1 B N2 VSS sg13_lv_nmos w=6.03u l=500n ng=9
 XMLC N2 C VSS VSS sg13_lv_nmos w=6.03u l=500n ng=9
-* today's extracted wiring. The fringe of y to vbp is put on x, the drain of mp, and once
+* extracted wiring of the earlier cells. The fringe of y to vbp is put on x, the drain of mp, and once
 * more from y to vbc; vbc takes the wiring of vbp to the rails.
 Cw0 A B 5.93e-18
 Cw1 A VBP 3.52e-17
@@ -136,7 +136,7 @@ XMC Y VBC X VDD sg13_lv_pmos w=2.4u l=0.15u ng=2
 XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
 XMLA Y A VSS VSS sg13_lv_nmos w=2.01u l=500n ng=3
 XMLB Y B VSS VSS sg13_lv_nmos w=2.01u l=500n ng=3
-* today's extracted wiring. The fringe of y to vbp is put on x, the drain of mp, and once
+* extracted wiring of the earlier cells. The fringe of y to vbp is put on x, the drain of mp, and once
 * more from y to vbc; vbc takes the wiring of vbp to the rails.
 Cw0 A B 6.44e-18
 Cw1 A VBP 3.376e-17

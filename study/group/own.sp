@@ -1,11 +1,11 @@
-* own: MP and bias diode 2 x 0.9u/1u, ML 2 x 0.6u/0.3u at the old W/L; bias and hold capacitors as today, with today's extracted wiring
+* own: MP and bias diode 2 x 0.9u/1u, ML 2 x 0.6u/0.3u at the old W/L; bias and hold capacitors as before, with the extracted wiring of the earlier cells
 .subckt csl_bias VBN VBP VDD VSS
 XMN0 VBN VBN VSS VSS sg13_lv_nmos w=1.98u l=2.5u ng=3
 XMN1 VBP VBN VSS VSS sg13_lv_nmos w=2.01u l=2.5u ng=3
 XMP0 VBP VBP VDD VDD sg13_lv_pmos w=1.8u l=1u ng=2
 * hold on VBP
 XMP1 VDD VBP VDD VDD sg13_lv_pmos w=22.8u l=1u ng=19
-* today's extracted wiring
+* extracted wiring of the earlier cells
 Cw0 VBN VBP 1.47346e-15
 Cw1 VBN VDD 4.9199e-16
 Cw2 VBN VSS 3.91806e-15
@@ -18,7 +18,7 @@ XMP Y VBP VDD VDD sg13_lv_pmos w=1.8u l=1u ng=2
 XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
 * short ML: a third of the input capacitance, so that outputs fall before the first window
 XML Y A VSS VSS sg13_lv_nmos w=1.2u l=300n ng=2
-* today's extracted wiring
+* extracted wiring of the earlier cells
 Cw0 A VBP 3.376e-17
 Cw1 A VDD 3.59e-17
 Cw2 A VSS 5.4272e-16
@@ -33,7 +33,7 @@ Cw9 VSS Y 6.7771e-16
 .subckt csl_biascap VBP VDD VSS
 XMXCP VDD VBP VDD VDD sg13_lv_pmos w=7.2u l=4.52u ng=6
 XMXCN VBP VDD VBP VSS sg13_lv_nmos w=4.02u l=4.52u ng=6
-* today's extracted wiring
+* extracted wiring of the earlier cells
 Cw0 VBP VDD 9.75032e-15
 Cw1 VBP VSS 2.29416e-15
 Cw2 VDD VSS 5.86415e-15
@@ -45,7 +45,7 @@ XMP Y VBP VDD VDD sg13_lv_pmos w=1.8u l=1u ng=2
 XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
 XMLA Y A N1 VSS sg13_lv_nmos w=2.4u l=300n ng=4
 XMLB N1 B VSS VSS sg13_lv_nmos w=2.4u l=300n ng=4
-* today's extracted wiring
+* extracted wiring of the earlier cells
 Cw0 A B 6.44e-18
 Cw1 A VBP 3.49e-17
 Cw2 A VDD 1.0139e-16
@@ -73,7 +73,7 @@ XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
 XMLA Y A N1 VSS sg13_lv_nmos w=3.6u l=300n ng=6
 XMLB N1 B N2 VSS sg13_lv_nmos w=3.6u l=300n ng=6
 XMLC N2 C VSS VSS sg13_lv_nmos w=3.6u l=300n ng=6
-* today's extracted wiring
+* extracted wiring of the earlier cells
 Cw0 A B 5.93e-18
 Cw1 A VBP 3.52e-17
 Cw2 A VDD 1.6382e-16
@@ -111,7 +111,7 @@ XMP Y VBP VDD VDD sg13_lv_pmos w=1.8u l=1u ng=2
 XMD Y Y VSS VSS sg13_lv_nmos w=340n l=500n ng=1
 XMLA Y A VSS VSS sg13_lv_nmos w=1.2u l=300n ng=2
 XMLB Y B VSS VSS sg13_lv_nmos w=1.2u l=300n ng=2
-* today's extracted wiring
+* extracted wiring of the earlier cells
 Cw0 A B 6.44e-18
 Cw1 A VBP 3.376e-17
 Cw2 A VDD 3.59e-17
