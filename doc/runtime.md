@@ -1,45 +1,41 @@
 # Runtime
 
-CI was run on a clean clone of commit 84ad03b with `CI=true HOME=$(mktemp -d) bash .ci/run`,
-restricted to 2 cores with `taskset -c 0,1` (nproc reported 2). The whole run took 2587 s of
-`make test` (43 min 8 s of wall time with the set-up) against the limit of 60 minutes. The step
-times are those that .ci/run and the Makefile print.
+CI was run on a clean clone of commit c70036c with `CI=true HOME=$(mktemp -d) bash .ci/run`,
+restricted to 2 cores with `taskset -c 0,1` (nproc reported 2); the other six cores of the
+machine were idle. The whole run took 2763 s of `make test` (46 min) against the limit of 60
+minutes. The step times are those that .ci/run and the Makefile print.
 
 | step | wall time | budget on 2 cores |
 |---|---|---|
 | cell build and extraction, 8 cells, sg13g2_inv_1 and sg13g2_nand2_1 (Magic, `signoff extract`) | 8 s | 3 min |
-| tcltest suite (tests/all.tcl, 299 tests) | 350 s | 3 min |
+| tcltest suite (tests/all.tcl without the corner-coverage test, 317 tests) | 388 s | 3 min |
 | fits of sg13_lv_nmos and the stack factors (size/fit.tcl, 8 ngspice runs; size/stack.tcl, 1 run) | 2 s | not in the plan |
-| drive range check (`make drives`: 4 cells built, signoff drc, lvs and lef) | 27 s | not in the plan |
-| characterisation, 8 cells at tt and ss (`make fresh-liberty`, 16 workers, 2 at a time) | 391 s | 10 min |
-| `signoff run signoff/sg13g2_csl.toml`, whole, with the planted faults | 1809 s | 35 min |
+| drive range check (`make drives`: 4 cells built, signoff drc, lvs and lef) | 26 s | not in the plan |
+| characterisation, 8 cells at tt and ss (`make fresh-liberty`, 16 workers, 2 at a time) | 366 s | 10 min |
+| `signoff run signoff/sg13g2_csl.toml`, whole, with the planted faults | 1959 s | 35 min |
+| corner-coverage test on that run (tests/corner_coverage.test, 26 tests) | 14 s | not in the plan |
 | routed block | not built yet | 5 min |
 
-The tcltest suite is over its share. Its longest files are tests/group.test (89 s) and
-tests/noise.test (88 s), each of which runs its bench on stand-ins and, for the noise bench, once
-on the extracted cells; tests/group_rail.test takes 43 s (times of single files on 8 cores).
+The tcltest suite is over its share. Its longest files are tests/group.test, which runs the
+group bench once on stand-ins, now with the two held groups of the VDD step, tests/noise.test,
+and tests/study.test, whose bias-current test runs the whole group bench once on a schematic
+variant.
+
+Within the sign-off run the specification table took 1277 s, logic 581 s and arcs 592 s, side by
+side, and the five planted faults 680 s. The group bench grew by two groups of 16 gates for
+group_vdd_step, and biascap_missing runs it at every corner and temperature; bench_125c runs the
+bias bench alone at the eight points twice, on a clean copy and on the planted one
+(`make coverage-bias`, about 1.5 min each on one core).
+
+The runs before, CI of bc2f110 on 2 cores (the corner-coverage test's first landing), took 2733 s
+of `make test`, 1968 s of them for the sign-off run, with other jobs on the machine's remaining
+cores; CI of 84ad03b took 2587 s, with 350 s for the suite, 391 s for characterisation and
+1809 s for the sign-off run.
 
 Characterisation runs one ngspice worker for each cell and corner, each in a run folder of its
 own under build/char: a DC run of every input state, the VBP capacitance and the driving gate's
-levels, then one run for each arc, 49 grid points of two edges each. csl_nand3_1, with three
-arcs, takes about 2.5 minutes of one core at each corner, so the last workers set the time. On 8
-cores the same step took 176 s (`make test` on commit 9224011).
-
-signoff runs its checks side by side, so the times of single checks add up to more than the run.
-Within the run, the specification table took 1366 s: the level, margin, bias, group and noise
-benches at 2 corners and 4 temperatures, and the margin bench again for 30 mismatch samples at
-each temperature at tt. The arcs check, which simulates again at least one grid point of every
-arc, the sharpest bend of each table, the pin capacitances, leakage states and energies of the
-six logic cells at both corners, took 498 s, and logic 464 s, both alongside the specification
-table. The four planted faults took 442 s together, nearly all of it biascap_missing, which runs
-the group bench at every corner and temperature. The noise bench takes 18 s to 40 s of one core
-for each corner and temperature.
-
-The run before, CI of commit 045416c on 2 cores, took 2774 s of `make test`: 327 s for the
-suite, 449 s for characterisation and 1965 s for the signoff run. The record before that, CI of
-commit 62a07fa on 2 cores, took 851 s of `make test` and 737 s for the
-signoff run, before the Liberty, its arcs check and the noise bench. An earlier record, CI of
-commit 5370e59 on 2 cores, took 476 s in all and 407 s for the signoff run.
+levels, then one run for each arc, 49 grid points of two edges each. On 8 cores the same step
+took 176 s (`make test` on commit 9224011).
 
 ngspice starts a second thread for the kit's OSDI models unless it is told otherwise, because
 `-D num_threads=1` on the command line does not reach them. With the default wait policy, two
