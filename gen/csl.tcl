@@ -20,12 +20,8 @@ proc csl::network {kind} {
 
 # a current as given (10u, 15uA, 1e-5) in A, or "" when the text is not a current
 proc csl::amps {text} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-    if {![regexp {^([0-9.eE+-]+)([fpnum]?)A?$} $text -> number unit] || ![string is double -strict $number]} {
+    if {[catch {table1::si [regsub {A$} $text {}]} number]} {
         return ""
-    }
-    if {$unit ne ""} {
-        set number [expr {$number * [dict get $scale $unit]}]
     }
     return $number
 }
