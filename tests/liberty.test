@@ -209,6 +209,39 @@ test liberty-specify {every Verilog delay is the typical Liberty's at the stated
     set wrong
 } -result {}
 
+# second simulation of two slow NAND3 output slews at the thresholds that the file states,
+# shares of the driving gate's swing from the configured levels: A rising into Y falling and C
+# falling into Y rising, at 20 ps and 1 fF, each within 5% or 2 ps as signoff's arcs check asks
+set slow_settings [char::settings [file join $test_root signoff sg13g2_csl.toml] ss]
+set slow_vdd [dict get $slow_settings corner vdd]
+set slow_swing [lmap level [dict get $slow_settings levels A] {char::volts $level $slow_vdd}]
+set slow_items [lindex [liberty::parse [liberty::tokens [liberty::read-text $slow_path]]] 3]
+
+test liberty-nand3-slew-stated {csl_nand3_1's slow output slews agree with a run at the stated thresholds} -body {
+    set run [kit-values [file join $test_root tests cases nand3_slew_ss.sp] \
+        [lmap cell {csl_nand3_1 csl_bias} {file join $test_root build extracted $cell.spice}]]
+    lassign $slow_swing low high
+    set wrong {}
+    foreach name {slew_lower slew_upper} printed {lower_v upper_v} {
+        foreach edge {rise fall} {
+            set share [liberty::attribute $slow_items ${name}_threshold_pct_$edge]
+            set stated [expr {$low + $share / 100.0 * ($high - $low)}]
+            if {abs([dict get $run $printed] - $stated) > 0.2e-3} {
+                lappend wrong "the deck's $printed is [dict get $run $printed] V, the file states $stated V"
+            }
+        }
+    }
+    foreach input {A C} table {fall_transition rise_transition} printed {a_fall_transition_s c_rise_transition_s} {
+        set given [liberty::at [dict get $slow csl_nand3_1 arcs $input $table] 20e-12 1e-15]
+        set simulated [dict get $run $printed]
+        if {abs($given - $simulated) > max(0.05 * $simulated, 2e-12)} {
+            lappend wrong [format "%s %s: %.1f ps in the file, %.1f ps simulated" $input $table \
+                [expr {$given * 1e12}] [expr {$simulated * 1e12}]]
+        }
+    }
+    set wrong
+} -result {}
+
 test liberty-limits {max_capacitance and max_transition are the last index points of the tables} -body {
     set wrong {}
     foreach path [list $typical_path $slow_path] library [list $typical $slow] {
