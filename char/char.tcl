@@ -274,6 +274,12 @@ proc char::arc-deck {settings info cell ports netlists pin levels slews loads} {
     set drive [dict get $info drive]
     lassign [dict get $levels $pin] low high
     set middle [expr {$low + $input_share * ($high - $low)}]
+
+    # the output's thresholds are the same fixed voltages as the input's, whatever levels the
+    # cell's own output settles at
+    set output_middle [format %.6g [expr {$low + $output_share * ($high - $low)}]]
+    set lower [format %.6g [expr {$low + $slew_lower * ($high - $low)}]]
+    set upper [format %.6g [expr {$low + $slew_upper * ($high - $low)}]]
     set lines [list "* $cell, arc from $pin at [dict get $settings corner name]" {*}[header $settings] \
         ".param slew=50p load=1f from=$low to=$high" {*}[includes $netlists [list $cell csl_bias]] \
         {*}[circuit $settings $cell $ports]]
@@ -299,12 +305,9 @@ proc char::arc-deck {settings info cell ports netlists pin levels slews loads} {
                     "meas tran tin when v($node)=$middle $edge=1" \
                     "meas tran ystart find v(y) at=$start" \
                     "meas tran yend find v(y) at=$stop" \
-                    "let ymid = ystart + $output_share * (yend - ystart)" \
-                    "let ylow = ystart + $slew_lower * (yend - ystart)" \
-                    "let yhigh = ystart + $slew_upper * (yend - ystart)" \
-                    "meas tran tout when v(y)=\$&ymid cross=1 from=$start" \
-                    "meas tran tlow when v(y)=\$&ylow cross=1 from=$start" \
-                    "meas tran thigh when v(y)=\$&yhigh cross=1 from=$start" \
+                    "meas tran tout when v(y)=$output_middle cross=1 from=$start" \
+                    "meas tran tlow when v(y)=$lower cross=1 from=$start" \
+                    "meas tran thigh when v(y)=$upper cross=1 from=$start" \
                     "meas tran qsupply integ i(vvdd) from=$start to=$stop" \
                     "meas tran qtail integ i(vvdd) from=$settled to=$stop" \
                     "meas tran qinput integ i(v$node) from=$start to=$stop" \

@@ -123,6 +123,16 @@ test char-edge-shaped {a shaped edge keeps its times in proportion} -body {
     char::edge-points {{0 0} {1 0.7} {3 1}}
 } -result {{{1n+0*slew}} {{from+(to-from)*0}} {{1n+0.724137931*slew}} {{from+(to-from)*0.7}} {{1n+2.17241379*slew}} {{from+(to-from)*1}}}
 
+# arc decks: the output's thresholds are the fixed voltages of the input's levels, 0.1 V to
+# 0.7 V here, so 0.4 V, 0.22 V and 0.58 V on both edges, not shares of the output's own swing
+test char-arc-thresholds {an arc measures its output at the stated thresholds} -body {
+    set settings [char::settings $char_config tt]
+    dict set settings corner name tt
+    set deck [char::arc-deck $settings {kind nand2 drive 1 inputs {A B}} csl_nand2_1 {a b y vbp vdd vss} \
+        [temporaryDirectory] A {A {0.1 0.7} B {0.1 0.7}} 20e-12 1e-15]
+    list [lsort -unique [regexp -all -inline {when v\(y\)=\S+} $deck]] [regexp {ystart \+} $deck]
+} -result {{{when v(y)=0.22} {when v(y)=0.4} {when v(y)=0.58}} 0}
+
 # readings of ngspice's output
 
 test char-readings-missing {a grid point with no line fails} -body {

@@ -209,37 +209,55 @@ test liberty-specify {every Verilog delay is the typical Liberty's at the stated
     set wrong
 } -result {}
 
-# second simulation of two slow NAND3 output slews at the thresholds that the file states,
-# shares of the driving gate's swing from the configured levels: A rising into Y falling and C
-# falling into Y rising, at 20 ps and 1 fF, each within 5% or 2 ps as signoff's arcs check asks
-set slow_settings [char::settings [file join $test_root signoff sg13g2_csl.toml] ss]
-set slow_vdd [dict get $slow_settings corner vdd]
-set slow_swing [lmap level [dict get $slow_settings levels A] {char::volts $level $slow_vdd}]
-set slow_items [lindex [liberty::parse [liberty::tokens [liberty::read-text $slow_path]]] 3]
-
-test liberty-nand3-slew-stated {csl_nand3_1's slow output slews agree with a run at the stated thresholds} -body {
-    set run [kit-values [file join $test_root tests cases nand3_slew_ss.sp] \
+# second simulation of NAND3 output slews at the thresholds that each file states, shares of
+# the driving gate's swing from the configured levels, each within 5% or 2 ps as signoff's arcs
+# check asks; beside 20 ps and 1 fF at ss, the points are the three that signoff's arcs check
+# reads on the cell's own output levels (signoff/pending)
+proc stated-slews {corner items library deck points} {
+    global test_root
+    set settings [char::settings [file join $test_root signoff sg13g2_csl.toml] $corner]
+    set vdd [dict get $settings corner vdd]
+    lassign [lmap level [dict get $settings levels A] {char::volts $level $vdd}] low high
+    set run [kit-values [file join $test_root tests cases $deck] \
         [lmap cell {csl_nand3_1 csl_bias} {file join $test_root build extracted $cell.spice}]]
-    lassign $slow_swing low high
     set wrong {}
     foreach name {slew_lower slew_upper} printed {lower_v upper_v} {
         foreach edge {rise fall} {
-            set share [liberty::attribute $slow_items ${name}_threshold_pct_$edge]
+            set share [liberty::attribute $items ${name}_threshold_pct_$edge]
             set stated [expr {$low + $share / 100.0 * ($high - $low)}]
             if {abs([dict get $run $printed] - $stated) > 0.2e-3} {
                 lappend wrong "the deck's $printed is [dict get $run $printed] V, the file states $stated V"
             }
         }
     }
-    foreach input {A C} table {fall_transition rise_transition} printed {a_fall_transition_s c_rise_transition_s} {
-        set given [liberty::at [dict get $slow csl_nand3_1 arcs $input $table] 20e-12 1e-15]
+    foreach {input table slew load printed} $points {
+        set given [liberty::at [dict get $library csl_nand3_1 arcs $input $table] $slew $load]
         set simulated [dict get $run $printed]
         if {abs($given - $simulated) > max(0.05 * $simulated, 2e-12)} {
             lappend wrong [format "%s %s: %.1f ps in the file, %.1f ps simulated" $input $table \
                 [expr {$given * 1e12}] [expr {$simulated * 1e12}]]
         }
     }
-    set wrong
+    return $wrong
+}
+
+proc file-items {path} {
+    lindex [liberty::parse [liberty::tokens [liberty::read-text $path]]] 3
+}
+
+test liberty-nand3-slew-stated {csl_nand3_1's slow output slews agree with a run at the stated thresholds} -body {
+    stated-slews ss [file-items $slow_path] $slow nand3_slew_ss.sp {
+        A fall_transition 20e-12 1e-15 a_fall_transition_s
+        C rise_transition 20e-12 1e-15 c_rise_transition_s
+        B fall_transition 300e-12 24e-15 b_fall_transition_s
+    }
+} -result {}
+
+test liberty-nand3-slew-stated-typical {csl_nand3_1's typical output slews agree with a run at the stated thresholds} -body {
+    stated-slews tt [file-items $typical_path] $typical nand3_slew_tt.sp {
+        A fall_transition 20e-12 48e-15 a_fall_transition_s
+        C rise_transition 120e-12 3e-15 c_rise_transition_s
+    }
 } -result {}
 
 test liberty-limits {max_capacitance and max_transition are the last index points of the tables} -body {

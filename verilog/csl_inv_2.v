@@ -9,6 +9,6 @@ module csl_inv_2 (Y, A, VBP);
 
     // delays of lib/sg13g2_csl_typ_1p20V_27C.lib at an input slew of 0.3 ns and a load of 0.01 pF
     specify
-        (A => Y) = (0.221, 0.236);
+        (A => Y) = (0.222, 0.236);
     endspecify
 endmodule

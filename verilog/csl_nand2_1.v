@@ -9,7 +9,7 @@ module csl_nand2_1 (Y, A, B, VBP);
 
     // delays of lib/sg13g2_csl_typ_1p20V_27C.lib at an input slew of 0.3 ns and a load of 0.01 pF
     specify
-        (A => Y) = (0.454, 0.305);
-        (B => Y) = (0.696, 0.351);
+        (A => Y) = (0.447, 0.308);
+        (B => Y) = (0.688, 0.354);
     endspecify
 endmodule

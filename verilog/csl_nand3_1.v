@@ -9,8 +9,8 @@ module csl_nand3_1 (Y, A, B, C, VBP);
 
     // delays of lib/sg13g2_csl_typ_1p20V_27C.lib at an input slew of 0.3 ns and a load of 0.01 pF
     specify
-        (A => Y) = (0.534, 0.320);
-        (B => Y) = (0.887, 0.419);
-        (C => Y) = (1.161, 0.465);
+        (A => Y) = (0.522, 0.326);
+        (B => Y) = (0.872, 0.425);
+        (C => Y) = (1.145, 0.471);
     endspecify
 endmodule

@@ -10,6 +10,6 @@ module csl_nor2_1 (Y, A, B, VBP);
     // delays of lib/sg13g2_csl_typ_1p20V_27C.lib at an input slew of 0.3 ns and a load of 0.01 pF
     specify
         (A => Y) = (0.428, 0.285);
-        (B => Y) = (0.427, 0.285);
+        (B => Y) = (0.428, 0.285);
     endspecify
 endmodule

@@ -1,4 +1,4 @@
-* csl_nand3_1 at ss, 1.08 V, 125 C: output slews at fixed thresholds after A rises and after C falls, 20 ps input slew, 1 fF load
+* csl_nand3_1 at ss, 1.08 V, 125 C: output slews at fixed thresholds after A rises and after C falls (20 ps, 1 fF) and after B rises (300 ps, 24 fF)
 .lib cornerMOSlv.lib mos_ss
 .temp 125
 
@@ -9,8 +9,9 @@
 .param lower={low + 0.2 * (high - low)}
 .param upper={low + 0.8 * (high - low)}
 
-* a straight ramp with 20 ps from 20% to 80%
+* straight ramps with 20 ps and 300 ps from 20% to 80%
 .param ramp={20p / 0.6}
+.param slowramp={300p / 0.6}
 
 vdd vdd 0 {supply}
 vddb vddb 0 {supply}
@@ -35,6 +36,11 @@ vc c 0 pwl(0 {high} 1n {high} {1n + ramp} {low})
 xc held held c yc vbpc vdd 0 csl_nand3_1
 cyc yc 0 1f
 
+xbiasb vbpb vddb fixture
+vb b 0 pwl(0 {low} 1n {low} {1n + slowramp} {high})
+xb held b held yb vbpb vdd 0 csl_nand3_1
+cyb yb 0 24f
+
 .option klu method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-10
 .control
 tran 0.5p 6n 0 2p
@@ -46,9 +52,13 @@ meas tran fallhigh when v(ya)=$&upper fall=1 from=1n
 meas tran falllow when v(ya)=$&lower fall=1 from=1n
 meas tran riselow when v(yc)=$&lower rise=1 from=1n
 meas tran risehigh when v(yc)=$&upper rise=1 from=1n
+meas tran slowhigh when v(yb)=$&upper fall=1 from=1n
+meas tran slowlow when v(yb)=$&lower fall=1 from=1n
 let fall = falllow - fallhigh
 let rise = risehigh - riselow
+let slow = slowlow - slowhigh
 echo "a_fall_transition_s = $&fall"
 echo "c_rise_transition_s = $&rise"
+echo "b_fall_transition_s = $&slow"
 .endc
 .end
