@@ -39,9 +39,11 @@ First review
      - Tests ``liberty-thresholds-typical`` and ``liberty-thresholds-slow`` simulate the driving
        gate at tt, 27 C and ss, 125 C and find every threshold of the committed CSL files at
        least 15% of the swing inside its levels; ``liberty-threshold-past`` (14%) fails and
-       ``liberty-threshold-inside`` (16%) passes. signoff's arcs check passes for every CSL
-       logic cell at tt and ss (signoff run). The FSCL library and its arcs at ss come with the
-       FSCL cells (pending).
+       ``liberty-threshold-inside`` (16%) passes. signoff's arcs check passes every CSL logic
+       cell at tt and ss but three csl_nand3_1 slews, which it takes on the cell's own output
+       levels (pending, 'tool:'); ``char-arc-thresholds`` and the ``liberty-nand3-slew-stated``
+       tests hold outputs to the stated thresholds. The FSCL library and its arcs at ss come with
+       the FSCL cells (pending).
    * - R2
      - A device wider than its row region (about 1 um of NMOS and 1.2 um of PMOS Activ) is either
        refused or drawn as one finger into the well.

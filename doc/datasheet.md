@@ -288,32 +288,40 @@ written by `make liberty` from ngspice runs on the netlists of `signoff extract`
 and its 10 uA reference on a supply of their own, as in signoff's fixture. An input swings as a
 straight ramp between the levels of a driving csl_inv_1 at that corner, 0.0298 V and 0.5996 V at
 tt, 27 C and 0.0359 V and 0.6634 V at ss, 125 C. Delays are taken at 50% and slews between 20%
-and 80% of that swing, on inputs and outputs, and the files state their thresholds as such
-shares, since signoff's arcs check reads them so for an input with stated levels. Each arc has
-7 by 7 tables, input slews of 20 ps to 4 ns by loads of 1 fF to 96 fF for each unit of I0. The
-arcs check of the sign-off run of 2f28c69 passed all 195 of its delay, slew, capacitance,
-leakage and energy items of the six logic cells at both corners.
+and 80% of that swing, on inputs and outputs alike, at the same fixed voltages whatever levels a
+cell's own output settles at. The files state their thresholds as such shares, since signoff's
+arcs check reads them so for an input with stated levels. Each arc has 7 by 7 tables, input
+slews of 20 ps to 4 ns by loads of 1 fF to 96 fF for each unit of I0.
+
+A NAND's output settles at a low level above the driving gate's (0.045 V at tt and 0.054 V at ss),
+and signoff's arcs check takes an output slew between 20% and 80% of the cell's own levels, which
+gives a NAND slew up to 10% shorter than the stated thresholds do (csl_nand3_1 falling at ss, 20
+ps and 1 fF). On these files its arcs check (`signoff run signoff/sg13g2_csl.toml --only arcs` on
+f92e314) passed 192 of its 195 delay, slew, capacitance, leakage and energy items of the six logic
+cells at both corners. The other three are slews of csl_nand3_1, which stand in signoff/pending
+with the runs of both scales, and tests liberty-nand3-slew-stated and
+liberty-nand3-slew-stated-typical simulate them again at the stated thresholds.
 
 Each cell's slowest input, at an input slew of 0.3 ns and a load of 10 fF (the point of the
 Verilog delays), from the committed Liberty:
 
 | cell | corner | input | rise (ps) | fall (ps) | output slew rise / fall (ps) | input capacitance (fF) | static power (uW) |
 |---|---|---|---|---|---|---|---|
-| csl_inv_1 | tt | A | 376 | 273 | 555 / 161 | 6.13 | 12.31 |
-| csl_inv_2 | tt | A | 221 | 236 | 360 / 123 | 11.75 | 24.62 |
-| csl_inv_4 | tt | A | 139 | 214 | 264 / 110 | 23.21 | 49.24 |
-| csl_nand2_1 | tt | B | 696 | 351 | 719 / 213 | 8.78 (A), 8.42 (B) | 12.24 |
-| csl_nand3_1 | tt | C | 1157 | 464 | 988 / 279 | 11.34 (A), 10.90 (B), 11.21 (C) | 12.21 |
-| csl_nor2_1 | tt | A | 428 | 285 | 622 / 175 | 6.13 (A), 6.12 (B) | 12.38 |
-| csl_inv_1 | ss | A | 484 | 270 | 668 / 183 | 6.24 | 10.51 |
-| csl_inv_2 | ss | A | 306 | 227 | 432 / 143 | 12.01 | 21.01 |
-| csl_inv_4 | ss | A | 215 | 201 | 316 / 129 | 23.70 | 42.02 |
-| csl_nand2_1 | ss | B | 882 | 351 | 921 / 242 | 8.95 (A), 8.65 (B) | 10.41 |
-| csl_nand3_1 | ss | C | 1464 | 472 | 1315 / 320 | 11.57 (A), 11.19 (B), 11.49 (C) | 10.37 |
-| csl_nor2_1 | ss | A | 546 | 283 | 751 / 199 | 6.24 (A), 6.23 (B) | 10.60 |
+| csl_inv_1 | tt | A | 376 | 273 | 557 / 161 | 6.13 | 12.31 |
+| csl_inv_2 | tt | A | 222 | 236 | 361 / 123 | 11.75 | 24.62 |
+| csl_inv_4 | tt | A | 139 | 214 | 264 / 109 | 23.21 | 49.24 |
+| csl_nand2_1 | tt | B | 688 | 354 | 736 / 221 | 8.78 (A), 8.42 (B) | 12.24 |
+| csl_nand3_1 | tt | C | 1145 | 471 | 1038 / 298 | 11.33 (A), 10.91 (B), 11.21 (C) | 12.21 |
+| csl_nor2_1 | tt | A | 428 | 285 | 624 / 175 | 6.13 (A), 6.12 (B) | 12.38 |
+| csl_inv_1 | ss | A | 484 | 270 | 670 / 183 | 6.24 | 10.51 |
+| csl_inv_2 | ss | A | 307 | 227 | 435 / 143 | 12.01 | 21.01 |
+| csl_inv_4 | ss | A | 217 | 201 | 319 / 129 | 23.70 | 42.02 |
+| csl_nand2_1 | ss | B | 871 | 355 | 943 / 252 | 8.95 (A), 8.65 (B) | 10.41 |
+| csl_nand3_1 | ss | C | 1447 | 481 | 1381 / 345 | 11.56 (A), 11.21 (B), 11.49 (C) | 10.37 |
+| csl_nor2_1 | ss | A | 547 | 283 | 753 / 199 | 6.24 (A), 6.23 (B) | 10.60 |
 
-The input next to the output is the fastest of a NAND: csl_nand2_1 rises from A in 454 ps and
-csl_nand3_1 in 533 ps at tt. The slow rise from the input at VSS comes from the inner nodes of
+The input next to the output is the fastest of a NAND: csl_nand2_1 rises from A in 447 ps and
+csl_nand3_1 in 522 ps at tt. The slow rise from the input at VSS comes from the inner nodes of
 the stack, which the source must charge with the output. VBP presents 19.2 fF for each unit of
 I0, csl_bias's VBN 74.9 fF and csl_biascap's VBP 630 fF at tt.
 
