@@ -277,9 +277,10 @@ csl_inv_1, inputs held low and high, by 10 mV. group_charge is the excess charge
 sg13g2_inv_1 over that of 16 csl_inv_1 over 250 ns after the edge, signed.
 
 After the supply ramps up in 10 ns, a gate's current settles within 1% in 192 ns to 248 ns with
-the three csl_biascap on its bias, against 29 ns to 37 ns for a csl_bias alone (benches/bias.sp,
-same run, over tt and ss and the four temperatures). Every other row of the specification is pending, as listed in
-signoff/pending.
+one gate and the three csl_biascap on its bias, against 29 ns to 37 ns for a csl_bias alone
+(benches/bias.sp, same run, over tt and ss and the four temperatures). A full domain of 16 units
+on one csl_bias adds its VBP pins to the load and settles later. Every other row of the
+specification is pending, as listed in signoff/pending.
 
 ## Timing and power
 
@@ -335,13 +336,20 @@ draws. A slow input gives a negative delay, since the
 output switches when the input crosses a level above mid-swing. Every cell is dont_use in
 both files, so that synthesis never maps CMOS logic onto CSL levels.
 
-The tables assume a linear load. A CSL input's capacitance is small below Vt and large above it,
-so a CSL gate loaded by another reaches mid-swing sooner on a rising output, and later on a
-falling one, than the Liberty says. In the noise bench, csl_inv_1 at tt, 27 C loaded by
-csl_inv_1 and 2 fF rises in 257 ps and falls in 365 ps, where its typical tables give 350 ps and
-284 ps at the same input slews and a load of 2 fF plus the Liberty's 6.13 fF. Over a path of
-alternate edges the two errors partly cancel (622 ps against 634 ps). The test of this
-comparison is a listed miss (noise-delay-liberty).
+The tables assume a linear load. They also assume an input that swings between CSL levels and
+other inputs held by ideal sources. A NAND switched on a lower input while CSL gates hold its
+other inputs falls later than STA gives: as the inner nodes of the stack fall, they pull the held
+gates down through their gate capacitance, and a CSL output holds an input only through its diode.
+An input driven at full swing by a kit cell has another delay than the tables give. Paths through
+such arcs need margin beyond STA.
+
+As a load, a CSL input's capacitance is small below Vt and large above it, so a CSL gate loaded by
+another reaches mid-swing sooner on a rising output, and later on a falling one, than the Liberty
+says. In the noise bench, csl_inv_1 at tt, 27 C loaded by csl_inv_1 and 2 fF rises in 257 ps and
+falls in 365 ps, where its typical tables give 350 ps and 284 ps at the same input slews and a
+load of 2 fF plus the Liberty's 6.13 fF. Over a path of alternate edges the two errors partly
+cancel (622 ps against 634 ps). The test of this comparison is a listed miss
+(noise-delay-liberty).
 
 ## Switching noise
 
